@@ -33,7 +33,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # Sequencer logic for d_cosim. A build named sequencer_calN.vvp has CAL_CYCLES=N,
 # so a deck that shortens calibration says so in its sim_args.
-sequencer: build/sequencer.vvp build/sequencer_cal50.vvp
+sequencer: build/sequencer.vvp build/sequencer_cal51.vvp
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build

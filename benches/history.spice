@@ -18,11 +18,11 @@ isignal sensor_supply pad pwl(0 0 1065.5n 0 1066.5n {istep} 1165.5n {istep} 1166
 .control
 set num_threads=1
 save v(hold)
-tran 0.1n 1582n
-meas tran quiet find v(hold) at=981n
-meas tran after_quiet find v(hold) at=1181n
-meas tran large find v(hold) at=1381n
-meas tran after_large find v(hold) at=1581n
+tran 0.1n 1592n
+meas tran quiet find v(hold) at=991n
+meas tran after_quiet find v(hold) at=1191n
+meas tran large find v(hold) at=1391n
+meas tran after_large find v(hold) at=1591n
 let step_quiet_mv = (quiet - after_quiet)*1000
 let step_after_large_mv = (quiet - after_large)*1000
 let large_mv = (quiet - large)*1000

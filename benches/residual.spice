@@ -11,18 +11,18 @@ rangeflip residual: zero-signal output as the residual steps from -3 to +3 uA
 
 * Calibration balances the pedestal against the sensor 3 uA above this bench's
 * low level, so the low and high levels are -3 and +3 uA. Frame 1 settles the
-* channel, frame 2 runs at -3 uA, and the sensor steps 6 uA up at 986 ns, in
+* channel, frame 2 runs at -3 uA, and the sensor steps 6 uA up at 992 ns, in
 * frame 3's clear, after frame 2's sample has been taken.
-iresidual sensor_supply pad pwl(0 0 986n 0 987n 6u)
+iresidual sensor_supply pad pwl(0 0 992n 0 993n 6u)
 ibalance sensor_supply pad pwl(0 3u 565n 3u 566n 0)
 
 .control
 set num_threads=1
-save v(vdd_src) v(hold) v(out) i(vsensor) i(vpedgnd)
-tran 0.1n 1182n
+save v(vdd_src) v(hold) v(out) v(xdut.sum) i(vsensor) i(vpedgnd)
+tran 0.1n 1192n
 
-meas tran hold_low find v(hold) at=981n
-meas tran hold_high find v(hold) at=1181n
+meas tran hold_low find v(hold) at=991n
+meas tran hold_high find v(hold) at=1191n
 let shift_mv = abs(hold_high - hold_low)*1000
 echo "shift_mv = $&shift_mv"
 
@@ -36,14 +36,6 @@ let residual_high_ua = (-sensor_high - pedestal_high)*1e6
 echo "residual_low_ua = $&residual_low_ua"
 echo "residual_high_ua = $&residual_high_ua"
 
-* output settled at the sample instant of each frame
-meas tran out_low_sample find v(out) at=975n
-meas tran out_low_before find v(out) at=973n
-meas tran out_high_sample find v(out) at=1175n
-meas tran out_high_before find v(out) at=1173n
-let settle_low_mv = abs(out_low_sample - out_low_before)*1000
-let settle_high_mv = abs(out_high_sample - out_high_before)*1000
-echo "settle_low_mv = $&settle_low_mv"
-echo "settle_high_mv = $&settle_high_mv"
+.include $ROOT/benches/settle.inc
 .endc
 .end

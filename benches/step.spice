@@ -16,16 +16,16 @@ istep sensor_supply pad pwl(0 0 1065.5n 0 1066.5n {istep})
 
 .control
 set num_threads=1
-save v(vdd_src) v(hold) v(out) v(pad) i(vsupply) i(vsensor) i(vpedgnd)
+save v(vdd_src) v(hold) v(out) v(pad) v(xdut.sum) i(vsupply) i(vsensor) i(vpedgnd)
 + v(xdut.xflip.sin_n) v(xdut.xflip.sd) v(xdut.xflip.rst_n) v(xdut.xflip.dsn)
 + v(xdut.xflip.a1n0) v(xdut.xflip.a2n0) v(xdut.xflip.a3n0) v(xdut.xflip.a4n0)
-tran 0.1n 1182n
+tran 0.1n 1192n
 meas tran supply_v find v(vdd_src) at=1n
 let half = supply_v/2
 
-* held results: frame 2 from 975 ns, frame 3 from 1175 ns
-meas tran hold_plain find v(hold) at=981n
-meas tran hold_step find v(hold) at=1181n
+* held results: frame 2 from 985 ns, frame 3 from 1185 ns
+meas tran hold_plain find v(hold) at=991n
+meas tran hold_step find v(hold) at=1191n
 let step_mv = (hold_plain - hold_step)*1000
 echo "step_mv = $&step_mv"
 
@@ -34,11 +34,7 @@ meas tran supply_avg avg i(vsupply) from=965.05n to=1165.05n
 let power_mw = -supply_avg*supply_v*1000
 echo "power_mw = $&power_mw"
 
-* the output is settled when S_smp opens at 1175 ns
-meas tran out_sample find v(out) at=1175n
-meas tran out_before find v(out) at=1173n
-let settle_mv = abs(out_sample - out_before)*1000
-echo "settle_mv = $&settle_mv"
+.include $ROOT/benches/settle.inc
 
 * windows as S_in makes them (its gate is active low)
 meas tran base_open when v(xdut.xflip.sin_n)=$&half fall=1 td=1020n
@@ -54,27 +50,27 @@ echo "window_mismatch_ps = $&window_mismatch_ps"
 
 * sub-cycle orderings made by the drivers in frame 3, each later switch minus
 * the earlier one at its switch gate (S_in, S_rst, S1 and S3 gates are active low)
-meas tran smp_opens when v(xdut.xflip.dsn)=$&half rise=1 td=974n
-meas tran rst_closes_1 when v(xdut.xflip.rst_n)=$&half fall=1 td=974n
-meas tran s3_opens when v(xdut.xflip.a3n0)=$&half rise=1 td=984n
-meas tran s1_closes when v(xdut.xflip.a1n0)=$&half fall=1 td=984n
+meas tran smp_opens when v(xdut.xflip.dsn)=$&half rise=1 td=984n
+meas tran rst_closes_2 when v(xdut.xflip.rst_n)=$&half fall=1 td=984n
+meas tran s3_opens when v(xdut.xflip.a3n0)=$&half rise=1 td=994n
+meas tran s1_closes when v(xdut.xflip.a1n0)=$&half fall=1 td=994n
 meas tran rst_opens_6 when v(xdut.xflip.rst_n)=$&half rise=1 td=1024n
 meas tran in_closes_6 when v(xdut.xflip.sin_n)=$&half fall=1 td=1024n
 meas tran in_opens_10 when v(xdut.xflip.sin_n)=$&half rise=1 td=1064n
 meas tran dump_closes_10 when v(xdut.xflip.sd)=$&half rise=1 td=1064n
-meas tran s2_opens when v(xdut.xflip.a2n0)=$&half rise=1 td=1074n
-meas tran s1_opens when v(xdut.xflip.a1n0)=$&half rise=1 td=1074n
-meas tran rst_closes_11 when v(xdut.xflip.rst_n)=$&half fall=1 td=1074n
+meas tran s2_opens when v(xdut.xflip.a2n0)=$&half rise=1 td=1084n
+meas tran s1_opens when v(xdut.xflip.a1n0)=$&half rise=1 td=1084n
+meas tran rst_closes_12 when v(xdut.xflip.rst_n)=$&half fall=1 td=1084n
 meas tran rst_opens_16 when v(xdut.xflip.rst_n)=$&half rise=1 td=1124n
 meas tran in_closes_16 when v(xdut.xflip.sin_n)=$&half fall=1 td=1124n
 meas tran s3_closes when v(xdut.xflip.a3n0)=$&half fall=1 td=1124n
 let order = vector(8)
-let order[0] = rst_closes_1 - smp_opens
+let order[0] = rst_closes_2 - smp_opens
 let order[1] = s1_closes - s3_opens
 let order[2] = in_closes_6 - rst_opens_6
 let order[3] = dump_closes_10 - in_opens_10
 let order[4] = s1_opens - s2_opens
-let order[5] = rst_closes_11 - s1_opens
+let order[5] = rst_closes_12 - s1_opens
 let order[6] = in_closes_16 - rst_opens_16
 let order[7] = s3_closes - in_closes_16
 let driver_order_ps = vecmin(order)*1e12

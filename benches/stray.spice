@@ -27,11 +27,11 @@ xadc_load_wide hold_wide 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 .control
 set num_threads=1
 save v(hold) v(hold_wide)
-tran 0.1n 1182n
-meas tran plain_narrow find v(hold) at=981n
-meas tran step_narrow find v(hold) at=1181n
-meas tran plain_wide find v(hold_wide) at=981n
-meas tran step_wide find v(hold_wide) at=1181n
+tran 0.1n 1192n
+meas tran plain_narrow find v(hold) at=991n
+meas tran step_narrow find v(hold) at=1191n
+meas tran plain_wide find v(hold_wide) at=991n
+meas tran step_wide find v(hold_wide) at=1191n
 let step_narrow_mv = (plain_narrow - step_narrow)*1000
 let step_wide_mv = (plain_wide - step_wide)*1000
 let change_pct = abs(step_narrow_mv - step_wide_mv)/step_wide_mv*100

@@ -15,8 +15,8 @@ istep sensor_supply pad pwl(0 0 665.5n 0 666.5n {istep})
 .control
 set num_threads=1
 save v(out) v(hold) v(xdut.sum) v(pad) v(win) v(rst_b) v(p1_b) v(p2_b) v(p3) v(p4) v(smp)
-tran 0.1n 782n
-meas tran held find v(hold) at=781n
+tran 0.1n 792n
+meas tran held find v(hold) at=791n
 echo "hold_v = $&held"
 wrdata frame.dat v(out) v(hold) v(xdut.sum) v(pad) v(win) v(rst_b) v(p1_b) v(p2_b) v(p3) v(p4) v(smp)
 .endc

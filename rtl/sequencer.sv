@@ -42,7 +42,7 @@ module sequencer #(
   localparam logic [7:0] ACTIVE_LOW   = 8'((1 << RST) | (1 << P1) | (1 << P2));
 
   localparam int FRAME_CYCLES = 20;
-  localparam logic [4:0] CLEAR_CYCLE = 5'd2;
+  localparam logic [4:0] CLEAR_CYCLE = 5'd3;
   localparam int COUNT_BITS = $clog2(CAL_CYCLES + 3);
 
   typedef enum logic [1:0] {
@@ -153,15 +153,16 @@ module sequencer #(
     end
   end
 
-  // Phase word for each state
+  // Phase word for each state. Each window ends two cycles before the charge
+  // cut or the sample, so the loop settles with no input current first.
   function automatic logic [7:0] frame_word(input logic [4:0] frame_cycle);
     if (frame_cycle >= 5'd16) return SIGNAL;
-    if (frame_cycle >= 5'd12) return FLIP;
-    if (frame_cycle == 5'd11) return CUT;
-    if (frame_cycle == 5'd10) return BASELINE_END;
+    if (frame_cycle >= 5'd13) return FLIP;
+    if (frame_cycle == 5'd12) return CUT;
+    if (frame_cycle >= 5'd10) return BASELINE_END;
     if (frame_cycle >= 5'd6)  return BASELINE;
-    if (frame_cycle >= 5'd2)  return CLEAR;
-    if (frame_cycle == 5'd1)  return SAMPLED;
+    if (frame_cycle >= 5'd3)  return CLEAR;
+    if (frame_cycle == 5'd2)  return SAMPLED;
     return SETTLE;
   endfunction
 

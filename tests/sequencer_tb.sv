@@ -21,7 +21,8 @@ module sequencer_tb;
   // An input change must act within LATENCY edges. Inside that window either
   // outcome is accepted, since the synchronisers decide which edge sees it.
   localparam int LATENCY = 8;
-  localparam int CLEAR_EDGES = 4;
+  localparam int CLEAR_EDGE = 3;
+  localparam int CLEAR_EDGES = 3;
   localparam int EDGE_LIMIT = 12000 + RANDOM_EDGES + 14 * CAL_CYCLES;
 
   typedef enum {RUN, PARK, CALIBRATE} reference_state_t;
@@ -75,12 +76,12 @@ module sequencer_tb;
   function automatic logic [7:0] after_edge(input int k, input logic [7:0] word);
     case (k)
       0:  word[WIN] = 1'b0;
-      1:  begin word[SMP] = 1'b0; word[RST] = 1'b1; end
-      2:  begin word[P3] = 1'b0; word[P4] = 1'b0; word[P1] = 1'b1; word[P2] = 1'b1; end
+      2:  begin word[SMP] = 1'b0; word[RST] = 1'b1; end
+      3:  begin word[P3] = 1'b0; word[P4] = 1'b0; word[P1] = 1'b1; word[P2] = 1'b1; end
       6:  begin word[RST] = 1'b0; word[WIN] = 1'b1; end
       10: word[WIN] = 1'b0;
-      11: begin word[P2] = 1'b0; word[P1] = 1'b0; word[RST] = 1'b1; end
-      12: begin word[P4] = 1'b1; word[SMP] = 1'b1; end
+      12: begin word[P2] = 1'b0; word[P1] = 1'b0; word[RST] = 1'b1; end
+      13: begin word[P4] = 1'b1; word[SMP] = 1'b1; end
       16: begin word[RST] = 1'b0; word[WIN] = 1'b1; word[P3] = 1'b1; end
       default: ;
     endcase
@@ -137,7 +138,7 @@ module sequencer_tb;
       park_entry_edge = edge_count;
     end else begin
       state = RUN;
-      frame_position = 2;
+      frame_position = CLEAR_EDGE;
       park_possible = !run_sure();
     end
   endtask
@@ -145,20 +146,20 @@ module sequencer_tb;
   task automatic follow_run();
     frame_position = (frame_position + 1) % 20;
 
-    if (park_possible && frame_position >= 3 && frame_position <= 6 && phase === cal_start_word) begin
+    if (park_possible && frame_position > CLEAR_EDGE && frame_position <= 6 && phase === cal_start_word) begin
       state = PARK;
       start_calibration();
       return;
     end
 
-    if (frame_position == 2) begin
+    if (frame_position == CLEAR_EDGE) begin
       if (phase === cal_start_word) begin
         start_calibration();
         return;
       end
-      if (cal_sure()) fail("request not served at edge 2");
-      expected = after_edge(2, expected);
-      expect_word("frame edge 2");
+      if (cal_sure()) fail("request not served where the clear begins");
+      expected = after_edge(CLEAR_EDGE, expected);
+      expect_word("frame enters the clear");
       clear_since_edge = edge_count;
       if (park_sure()) begin
         state = PARK;
@@ -176,7 +177,7 @@ module sequencer_tb;
         state = PARK;
         park_entry_edge = clear_since_edge;
         expected = clear_word;
-        expect_word("parked at edge 2");
+        expect_word("parked where the clear began");
         return;
       end
     end
@@ -191,7 +192,7 @@ module sequencer_tb;
 
     if (phase === baseline_word) begin
       if (park_sure()) fail($sformatf("left the park with mode %b", mode));
-      if (edge_count - clear_since_edge < CLEAR_EDGES) fail("clear shorter than four cycles");
+      if (edge_count - clear_since_edge < CLEAR_EDGES) fail("clear shorter than three cycles");
       state = RUN;
       frame_position = 6;
       expected = baseline_word;
@@ -397,7 +398,7 @@ module sequencer_tb;
     expect_calibrations(calibrations_before + 1, "mid-frame request");
     expect_state(RUN, "not running after calibration");
 
-    // A request during calibration is served at the next edge 2
+    // A request during calibration is served where the next clear begins
     calibrations_before = calibrations;
     go_to(15);
     #2;

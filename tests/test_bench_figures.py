@@ -1,5 +1,7 @@
 """The figures the bench decks compute from their measures, on inputs with known answers."""
 
+import math
+
 import pytest
 
 from deckfigures import evaluate, lets
@@ -36,8 +38,8 @@ def test_stray_change_against_the_wide_stray(narrow, wide, percent):
 def test_driver_order_takes_the_smallest(late):
     # eight orderings of 300 ps, one of them reversed by 50 ps, at the first and the last place
     times = {}
-    pairs = [("smp_opens", "rst_closes_1"), ("s3_opens", "s1_closes"), ("rst_opens_6", "in_closes_6"),
-             ("in_opens_10", "dump_closes_10"), ("s2_opens", "s1_opens"), ("s1_opens", "rst_closes_11"),
+    pairs = [("smp_opens", "rst_closes_2"), ("s3_opens", "s1_closes"), ("rst_opens_6", "in_closes_6"),
+             ("in_opens_10", "dump_closes_10"), ("s2_opens", "s1_opens"), ("s1_opens", "rst_closes_12"),
              ("rst_opens_16", "in_closes_16"), ("in_closes_16", "s3_closes")]
     clock = 0.0
     for n, (first, second) in enumerate(pairs):
@@ -87,3 +89,41 @@ def test_cascode_settle_loss_both_ways(charge, loss):
 def test_cascode_supply_current():
     value = evaluate("cascode_bias.spice", ["supply_ua"], {"supply_avg": -16.5e-6}, "supply_ua")
     assert value == pytest.approx(16.5, rel=1e-9)
+
+
+SETTLE_NAMES = ["first_step", "last_step", "ratio", "shrinking", "converging", "significant", "settle_left",
+                "settle_mv"]
+
+
+def settle_inputs(tails):
+    """Three samples 2 ns apart at each of the four instants, each a tail a*exp(-t/tau) on its own level."""
+    inputs = {}
+    for name, (level, amplitude, tau) in zip(("cut2", "smp2", "cut3", "smp3"), tails):
+        for suffix, t in (("a", -4e-9), ("b", -2e-9), ("c", 0.0)):
+            inputs[f"{name}_{suffix}"] = level + amplitude * math.exp(-t / tau)
+    return inputs
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_settle_extrapolates_the_slowest_tail(slow):
+    # 0.2 mV left at one instant with a 5 ns tail, 1 uV at the others, first and last place
+    tails = [(1.1, 1e-6, 2e-9)] * 4
+    tails[slow] = (1.1, -2e-4, 5e-9)
+    value = evaluate("settle.inc", SETTLE_NAMES, settle_inputs(tails), "settle_mv")
+    assert value == pytest.approx(0.2, rel=1e-3)
+
+
+def test_settle_counts_a_reversed_step_in_full():
+    inputs = settle_inputs([(1.1, 1e-6, 2e-9)] * 4)
+    # the tail falls, so a last step up reverses it
+    inputs["smp3_c"] = inputs["smp3_b"] + 3e-4
+    value = evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv")
+    assert value == pytest.approx(0.3, rel=1e-3)
+
+
+def test_settle_fails_a_tail_that_does_not_shrink():
+    inputs = settle_inputs([(1.1, 1e-6, 2e-9)] * 4)
+    inputs["cut3_b"] = inputs["cut3_a"] + 1e-5
+    inputs["cut3_c"] = inputs["cut3_b"] + 1e-5
+    value = evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv")
+    assert value >= 1000

@@ -115,8 +115,8 @@ def test_cal_cycles_below_two_is_refused(tmp_path):
 
 # Slips that the bench must catch
 SLIPS = {
-    "sample_one_cycle_late": ("if (frame_cycle >= 5'd12) return FLIP;",
-                              "if (frame_cycle >= 5'd13) return FLIP;\n    if (frame_cycle == 5'd12) return CUT;"),
+    "sample_one_cycle_late": ("if (frame_cycle >= 5'd3)  return CLEAR;",
+                              "if (frame_cycle >= 5'd4)  return CLEAR;\n    if (frame_cycle == 5'd3)  return SAMPLED;"),
     "calibration_one_cycle_short": ("if (cal_count < COUNT_BITS'(CAL_CYCLES))", "if (cal_count < COUNT_BITS'(CAL_CYCLES - 1))"),
     "park_mid_frame": ("else if (!run_mode) state_next = PARK;\n        end",
                        "else if (!run_mode) state_next = PARK;\n        end else if (!run_mode) state_next = PARK;"),
@@ -150,7 +150,7 @@ def near(value, wanted, tolerance):
 
 def test_smoke_frame(smoke):
     for name, cycles in (("baseline_ns", 4), ("flattop_ns", 6), ("signal_ns", 4), ("frame_ns", FRAME_CYCLES),
-                         ("sample_start_ns", 6), ("sample_ns", 9)):
+                         ("sample_start_ns", 7), ("sample_ns", 9)):
         assert near(smoke[name], cycles * CYCLE_NS, 0.1), f"{name} = {smoke[name]}"
 
 
@@ -173,14 +173,15 @@ def test_smoke_start(smoke):
 
 def test_smoke_calibration(smoke):
     cal_cycles = deck_cal_cycles()
-    from_edge_2 = (smoke["cal_offset_ns"] + 4 * CYCLE_NS) % (FRAME_CYCLES * CYCLE_NS)
-    assert min(from_edge_2, FRAME_CYCLES * CYCLE_NS - from_edge_2) <= 0.1, "calibration does not start at edge 2"
+    # the clear begins at edge 3, three cycles before the baseline's edge 6
+    from_clear = (smoke["cal_offset_ns"] + 3 * CYCLE_NS) % (FRAME_CYCLES * CYCLE_NS)
+    assert min(from_clear, FRAME_CYCLES * CYCLE_NS - from_clear) <= 0.1, "calibration does not start with the clear"
     assert 0 < smoke["cal_wait_ns"] <= (FRAME_CYCLES + 8) * CYCLE_NS
     assert near(smoke["cal_ns"], cal_cycles * CYCLE_NS, 0.1)
     assert near(smoke["cal_lead_ns"], CYCLE_NS, 0.1)
     assert near(smoke["cal_window_ns"], cal_cycles * CYCLE_NS, 0.1)
     assert near(smoke["cal_tail_ns"], CYCLE_NS, 0.1)
-    assert near(smoke["resume_ns"], 5 * CYCLE_NS, 0.1)
+    assert near(smoke["resume_ns"], 4 * CYCLE_NS, 0.1)
 
 
 def test_smoke_without_build_fails(tmp_path):

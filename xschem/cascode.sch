@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed from a device list by a placement script that is not kept, and edited here as a schematic since} -400 -300 0 0 0.3 0.3 {}
 T {Input cascode: a DC-coupled boosted common gate beside a quiet one set by a slow servo} -400 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=iin}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by tools/spice2sch.py from a device list, and edited here as a schematic since} -400 -300 0 0 0.3 0.3 {}
 T {Tracks out while cal is high and holds it after, so vtrim stays parked at its calibrated value} -400 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=out}
 C {opin.sym} -400 20 0 0 {name=p2 lab=vtrim}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by tools/spice2sch.py from a device list, and edited here as a schematic since} -400 -300 0 0 0.3 0.3 {}
 T {Binary-weighted branches from one res_high_po unit, degenerated to at most 0.5 V at the res-high corner} -400 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=iin}
 C {ipin.sym} -400 20 0 0 {name=p2 lab=vtrim}
