@@ -13,19 +13,28 @@ BOLTZMANN = 1.380649e-23
 T_WINDOW = 40e-9
 T_FLATTOP = 60e-9
 
-SPECTRUM_FILE = "inoise.dat"
+BASELINE_FILE = "inoise_baseline.dat"
+SIGNAL_FILE = "inoise_signal.dat"
 CAL_SPECTRUM_FILE = "inoise_cal.dat"
+BASELINE_RAW = "noise_baseline.raw"
+SIGNAL_RAW = "noise_signal.raw"
 CAPS_FILE = "noise_caps.txt"
+
+# Channel instances and the cells they hold
+BLOCKS = {"xcascode": "cascode", "xpedestal": "pedestal", "xota": "ota", "xflip": "flip_network",
+          "xinverting": "inverting_stage"}
 
 # Coarser grids misplace a peak when the density is interpolated between points.
 MIN_POINTS_PER_DECADE = 10
 
-CAPS_REQUIRED = ("cf", "csum", "chold", "temp")
+CAPS_REQUIRED = ("cf", "cf_baseline", "csum", "ciin", "chold", "temp")
 CAPS_OPTIONAL = {"t_window": T_WINDOW, "t_flattop": T_FLATTOP}
 
 # Plausible SI ranges, to catch a value written in pF, ns or kelvin
 CAPS_RANGES = {
     "cf": (1e-15, 1e-9, "a capacitance in F"),
+    "cf_baseline": (1e-15, 1e-9, "a capacitance in F"),
+    "ciin": (1e-15, 1e-9, "a capacitance in F"),
     "csum": (1e-15, 1e-9, "a capacitance in F"),
     "chold": (1e-15, 1e-9, "a capacitance in F"),
     "temp": (-100.0, 200.0, "a temperature in C"),
@@ -152,16 +161,21 @@ def _first(mask):
     return int(np.flatnonzero(mask)[0]) + 1
 
 
-def spectrum_variance(freq, density, t_window=T_WINDOW, t_flattop=T_FLATTOP, source="spectrum"):
-    """Variance (A^2) of the window estimate Q/T for a one-sided density in A/sqrt(Hz).
+def window_variance(freq, baseline, signal, t_window=T_WINDOW, t_flattop=T_FLATTOP, source="spectrum"):
+    """Variance (A^2) of the estimate Q/T with each window's own one-sided density in A/sqrt(Hz).
 
-    The density is interpolated linearly in log f between the file's points, onto a
-    grid fine enough for the ripple of |W(f)|^2, and S |W|^2 / T^2 is integrated there
-    with the trapezoid rule. Nothing is added outside the file's band.
+    A source seen through the two switch states is taken as fully correlated
+    between the windows, with the same phase, so its weight is
+    T^2 sinc^2(fT) |b - s exp(-j 2 pi f (T + Tf))|^2, which is |W(f)|^2 when
+    both densities are equal. The densities are interpolated linearly in log f
+    between the file's points, onto a grid fine enough for the ripple of the
+    weight, and integrated with the trapezoid rule. Nothing is added outside
+    the file's band.
     """
-    freq, density = check_spectrum(freq, density, t_window, t_flattop, source)
+    freq, baseline = check_spectrum(freq, baseline, t_window, t_flattop, source)
+    freq, signal = check_spectrum(freq, signal, t_window, t_flattop, source)
 
-    # The fastest ripple of |W|^2 has a period of 1/(2T + Tf) in f: 32 points a period
+    # The fastest ripple of the weight has a period of 1/(2T + Tf) in f: 32 points a period
     step = 1 / (32 * (2 * t_window + t_flattop))
     log_freq = np.log(freq)
     variance = 0.0
@@ -169,9 +183,17 @@ def spectrum_variance(freq, density, t_window=T_WINDOW, t_flattop=T_FLATTOP, sou
         count = max(32, math.ceil((freq[index + 1] - freq[index]) / step))
         f = np.linspace(freq[index], freq[index + 1], count + 1)
         fraction = (np.log(f) - log_freq[index]) / (log_freq[index + 1] - log_freq[index])
-        d = density[index] + (density[index + 1] - density[index]) * fraction
-        variance += np.trapezoid(d * d * weight_squared(f, t_window, t_flattop), f)
+        b = baseline[index] + (baseline[index + 1] - baseline[index]) * fraction
+        s = signal[index] + (signal[index + 1] - signal[index]) * fraction
+        box = (t_window * np.sinc(f * t_window)) ** 2
+        cross = np.cos(2 * np.pi * f * (t_window + t_flattop))
+        variance += np.trapezoid(box * (b * b + s * s - 2 * b * s * cross), f)
     return variance / t_window**2
+
+
+def spectrum_variance(freq, density, t_window=T_WINDOW, t_flattop=T_FLATTOP, source="spectrum"):
+    """Variance (A^2) of the window estimate Q/T for one density in both windows."""
+    return window_variance(freq, density, density, t_window, t_flattop, source)
 
 
 def spectrum_noise(freq, density, t_window=T_WINDOW, t_flattop=T_FLATTOP, source="spectrum"):
@@ -218,6 +240,14 @@ def summing_node_noise(csum, temp_c, t_window=T_WINDOW):
     return math.sqrt(2 * _kt(temp_c) * csum) / t_window
 
 
+def input_node_noise(ciin, temp_c, t_window=T_WINDOW):
+    """kT/C of the input node each time S_dump or S_in opens, as an rms current (A)."""
+    # i = sqrt(4 kT C_iin) / T
+    # The input node brings the charge S_dump froze on it into each window and
+    # takes away the charge S_in freezes at each window's end: four samples.
+    return math.sqrt(4 * _kt(temp_c) * ciin) / t_window
+
+
 def hold_noise(chold, cf, temp_c, t_window=T_WINDOW):
     """kT/C of the hold capacitor when S_smp opens, referred to the input (A)."""
     # i = sqrt(kT / C_hold) C_f / T, since the output is Q / C_f = I T / C_f
@@ -229,6 +259,7 @@ def sampled_terms(caps):
     return {
         "reset": reset_noise(caps["cf"], caps["temp"], t_window),
         "summing_node": summing_node_noise(caps["csum"], caps["temp"], t_window),
+        "input_node": input_node_noise(caps["ciin"], caps["temp"], t_window),
         "hold": hold_noise(caps["chold"], caps["cf"], caps["temp"], t_window),
     }
 
@@ -271,14 +302,126 @@ def read_caps(path):
     return caps
 
 
+# Device spectra from ngspice's binary raw file
+
+def read_raw_plot(path, name_start="Noise Spectral Density"):
+    """Vectors of the first plot whose name starts with name_start, from `write FILE all`."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise NoiseInputError(f"{path}: no such file") from None
+    except OSError as error:
+        raise NoiseInputError(f"{path}: cannot read ({error})") from None
+
+    position = 0
+    while position < len(data):
+        header = {}
+        names = []
+        while True:
+            end = data.find(b"\n", position)
+            if end < 0:
+                raise NoiseInputError(f"{path}: header cut off")
+            line = data[position:end].decode("ascii", errors="replace")
+            position = end + 1
+            if line.startswith("Binary:"):
+                break
+            key, colon, value = line.partition(":")
+            if not colon:
+                raise NoiseInputError(f"{path}: unreadable header line {line!r}")
+            header[key.strip()] = value.strip()
+            if key.strip() == "Variables":
+                count = _header_count(header, "No. Variables", path)
+                for _ in range(count):
+                    end = data.find(b"\n", position)
+                    fields = data[position:end].decode("ascii", errors="replace").split()
+                    position = end + 1
+                    if len(fields) < 2:
+                        raise NoiseInputError(f"{path}: unreadable variable line")
+                    names.append(fields[1])
+        count = _header_count(header, "No. Variables", path)
+        points = _header_count(header, "No. Points", path)
+        complex_values = "complex" in header.get("Flags", "")
+        width = 16 if complex_values else 8
+        size = count * points * width
+        if len(names) != count or position + size > len(data):
+            raise NoiseInputError(f"{path}: plot {header.get('Plotname', '?')!r} is cut off")
+        if header.get("Plotname", "").startswith(name_start):
+            values = np.frombuffer(data, np.complex128 if complex_values else np.float64, count * points, position)
+            return dict(zip(names, np.real(values.reshape(points, count).T)))
+        position += size
+    raise NoiseInputError(f"{path}: no plot named {name_start!r}")
+
+
+def _header_count(header, key, path):
+    try:
+        return int(header[key])
+    except (KeyError, ValueError):
+        raise NoiseInputError(f"{path}: header has no {key}") from None
+
+
+def device_totals(vectors):
+    """Each device's own output density (V/sqrt(Hz)), by flattened device name.
+
+    ngspice gives a device's total (onoise.m.NAME, onoise_r.NAME.rbody) and its
+    parts under the same name with a suffix (.id, .1overf, _thermal, ...); only
+    the totals are kept.
+    """
+    noise_names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    prefixes = set(noise_names)
+    totals = {}
+    for name in noise_names:
+        parts = [name[:cut] for cut in range(len(name)) if name[cut] in "._" and name[:cut] in prefixes]
+        if not parts:
+            totals[name[len("onoise") + 1:]] = vectors[name]
+    return totals
+
+
+def block_of(device):
+    """The channel block that holds a flattened device (m.xdut.xota.xm2.msky130...), or 'bench'."""
+    path = device.split(".")
+    if len(path) > 2 and path[1] == "xdut":
+        return BLOCKS.get(path[2], path[2])
+    return "bench"
+
+
+def block_densities(path, cf, group=block_of):
+    """Frequency and each block's input-referred density (A/sqrt(Hz)) from one state's raw file.
+
+    group maps a device name to its block; the identity gives each device alone.
+    """
+    vectors = read_raw_plot(path)
+    for needed in ("frequency", "onoise_spectrum"):
+        if needed not in vectors:
+            raise NoiseInputError(f"{path}: no {needed} vector")
+    freq = vectors["frequency"]
+    squares = {}
+    for device, density in device_totals(vectors).items():
+        block = group(device)
+        squares[block] = squares.get(block, 0.0) + density**2
+    if not squares:
+        raise NoiseInputError(f"{path}: no device spectra (run .noise with a summary count)")
+
+    # The devices must account for the whole output noise
+    total = vectors["onoise_spectrum"] ** 2
+    parts = sum(squares.values())
+    worst = np.max(np.abs(parts - total) / np.maximum(total, 1e-300))
+    if worst > 0.01:
+        raise NoiseInputError(f"{path}: device spectra add up to {100 * (1 + worst):.1f}% of the total at one point")
+
+    scale = 2 * np.pi * freq * cf
+    return freq, {block: np.sqrt(square) * scale for block, square in sorted(squares.items())}
+
+
 # Folder estimate
 
 def estimate_folder(folder, corner_temp=None):
-    """Terms (A) for the open-loop and closed-loop spectra in a bench's run folder."""
+    """Terms (A) of the window estimate, each block's share, and the closed loop's spectrum."""
     folder = Path(folder)
     if not folder.is_dir():
         raise NoiseInputError(f"{folder}: no such folder")
-    missing = [name for name in (SPECTRUM_FILE, CAL_SPECTRUM_FILE, CAPS_FILE) if not (folder / name).is_file()]
+    files = (BASELINE_FILE, SIGNAL_FILE, CAL_SPECTRUM_FILE, BASELINE_RAW, SIGNAL_RAW, CAPS_FILE)
+    missing = [name for name in files if not (folder / name).is_file()]
     if missing:
         raise NoiseInputError(f"{folder}: missing {', '.join(missing)}")
 
@@ -293,16 +436,30 @@ def estimate_folder(folder, corner_temp=None):
             raise NoiseInputError(f"{CAPS_FILE} gives temp = {caps['temp']:g} C but the corner runs at {corner:g} C")
 
     windows = (caps["t_window"], caps["t_flattop"])
-    freq, density = read_spectrum(folder / SPECTRUM_FILE)
-    spectrum = spectrum_noise(freq, density, *windows, source=str(folder / SPECTRUM_FILE))
-    freq, density = read_spectrum(folder / CAL_SPECTRUM_FILE)
-    spectrum_cal = spectrum_noise(freq, density, *windows, source=str(folder / CAL_SPECTRUM_FILE))
+    freq, baseline = read_spectrum(folder / BASELINE_FILE)
+    freq_signal, signal = read_spectrum(folder / SIGNAL_FILE)
+    if not np.array_equal(freq, freq_signal):
+        raise NoiseInputError(f"{BASELINE_FILE} and {SIGNAL_FILE} have different frequencies")
+    spectrum = math.sqrt(window_variance(freq, baseline, signal, *windows, source=str(folder / SIGNAL_FILE)))
+    freq_cal, density_cal = read_spectrum(folder / CAL_SPECTRUM_FILE)
+    spectrum_cal = spectrum_noise(freq_cal, density_cal, *windows, source=str(folder / CAL_SPECTRUM_FILE))
+
+    freq_blocks, blocks_baseline = block_densities(folder / BASELINE_RAW, caps["cf_baseline"])
+    freq_blocks_signal, blocks_signal = block_densities(folder / SIGNAL_RAW, caps["cf"])
+    if not (np.array_equal(freq_blocks, freq_blocks_signal) and set(blocks_baseline) == set(blocks_signal)):
+        raise NoiseInputError(f"{BASELINE_RAW} and {SIGNAL_RAW} hold different frequencies or blocks")
+    shares = {}
+    for block in blocks_baseline:
+        variance = window_variance(freq_blocks, blocks_baseline[block], blocks_signal[block], *windows,
+                                   source=f"block {block}")
+        shares[f"{block}_share"] = math.sqrt(variance)
 
     sampled = sampled_terms(caps)
     sampled_total = math.hypot(*sampled.values())
     difference = spectrum_cal**2 - spectrum**2
     return {
         "spectrum": spectrum,
+        **shares,
         **sampled,
         "sampled": sampled_total,
         "inoise": math.hypot(spectrum, sampled_total),
@@ -316,15 +473,27 @@ def estimate_folder(folder, corner_temp=None):
 def report_lines(result):
     lines = [f"{name}_na = {result[name] * 1e9:.3f}" for name in result]
     lines.append(
-        "inoise_na is an estimate: the .noise spectrum weighted by the trapezoid of the two windows, "
-        "plus closed-form sampled kT/C terms, not a periodic noise analysis"
+        "inoise_na is an estimate: the .noise spectra of the baseline and signal states weighted by the "
+        "trapezoid of the two windows, plus closed-form sampled kT/C terms, not a periodic noise analysis"
     )
     return lines
+
+
+def device_shares(folder, caps):
+    """Each device's share (A) of the window estimate, largest first."""
+    folder = Path(folder)
+    windows = (caps["t_window"], caps["t_flattop"])
+    freq, baseline = block_densities(folder / BASELINE_RAW, caps["cf_baseline"], group=str)
+    _, signal = block_densities(folder / SIGNAL_RAW, caps["cf"], group=str)
+    shares = {device: math.sqrt(window_variance(freq, baseline[device], signal.get(device, 0 * freq), *windows))
+              for device in baseline}
+    return sorted(shares.items(), key=lambda item: -item[1])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--devices", type=int, default=0, metavar="N", help="also list the N largest devices")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
@@ -338,6 +507,9 @@ def main(argv=None):
 
     for line in report_lines(result):
         print(line)
+    if args.devices:
+        for device, share in device_shares(folder, read_caps(Path(folder) / CAPS_FILE))[: args.devices]:
+            print(f"# {share * 1e9:7.3f} nA  {device}")
     return 0
 
 

@@ -38,6 +38,19 @@ def run_estimator(*args, env_extra=None):
     )
 
 
+@pytest.fixture(scope="module")
+def frame_folder(tmp_path_factory):
+    """The frame case with its device spectra, written by ngspice from blocks.cir."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("frame") / "run"
+    shutil.copytree(CASES / "frame", folder)
+    shutil.copy(CASES / "blocks.cir", folder)
+    done = subprocess.run(["ngspice", "-b", "blocks.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
 def figures(stdout):
     values = {}
     for line in stdout.splitlines():
@@ -73,6 +86,16 @@ def test_rising_spectrum_against_dense_reference():
 
     freq = log_grid(1e5, 1e10, 20)
     assert noise.spectrum_variance(freq, density(freq)) / reference == pytest.approx(1.0, abs=0.01)
+
+
+def test_unequal_windows_add_their_halves():
+    # white densities of 2 and 1 pA/sqrt(Hz): the windows do not overlap, so (a^2 + b^2)/(2T)
+    freq = log_grid(1e3, 1e11, 20)
+    expected = math.sqrt((2e-12**2 + 1e-12**2) / (2 * T))
+    both = noise.window_variance(freq, np.full(len(freq), 2e-12), np.full(len(freq), 1e-12))
+    swapped = noise.window_variance(freq, np.full(len(freq), 1e-12), np.full(len(freq), 2e-12))
+    assert math.sqrt(both) == pytest.approx(expected, rel=2e-3)
+    assert math.sqrt(swapped) == pytest.approx(expected, rel=2e-3)
 
 
 def test_ngspice_resistor_spectrum_gives_4kt_over_r():
@@ -201,7 +224,7 @@ def test_header_line_fails(tmp_path):
         noise.read_spectrum(path)
 
 
-# Sampled terms, C_f = 1.6 pF, C_sum = 0.5 pF, C_hold = 1 pF
+# Sampled terms, C_f = 1.6 pF, C_sum = 0.5 pF, C_iin = 0.2 pF, C_hold = 1 pF
 
 @pytest.mark.parametrize("temp, expected_na", [(27, 2.0357), (85, 2.2237)])
 def test_reset_term(temp, expected_na):
@@ -213,15 +236,21 @@ def test_summing_node_term(temp, expected_na):
     assert noise.summing_node_noise(0.5e-12, temp, T) * 1e9 == pytest.approx(expected_na, rel=1e-3)
 
 
+@pytest.mark.parametrize("temp, expected_na", [(27, 1.4394), (85, 1.5723)])
+def test_input_node_term(temp, expected_na):
+    assert noise.input_node_noise(0.2e-12, temp, T) * 1e9 == pytest.approx(expected_na, rel=1e-3)
+
+
 @pytest.mark.parametrize("temp, expected_na", [(27, 2.5750), (85, 2.8128)])
 def test_hold_term(temp, expected_na):
     assert noise.hold_noise(1e-12, 1.6e-12, temp, T) * 1e9 == pytest.approx(expected_na, rel=1e-3)
 
 
 def test_sampled_terms_together():
-    caps = {"cf": 1.6e-12, "csum": 0.5e-12, "chold": 1e-12, "temp": 85.0, "t_window": T, "t_flattop": TF}
+    caps = {"cf": 1.6e-12, "cf_baseline": 1.6e-12, "csum": 0.5e-12, "ciin": 0.2e-12, "chold": 1e-12, "temp": 85.0,
+            "t_window": T, "t_flattop": TF}
     terms = noise.sampled_terms(caps)
-    assert math.hypot(*terms.values()) * 1e9 == pytest.approx(3.9934, rel=1e-3)
+    assert math.hypot(*terms.values()) * 1e9 == pytest.approx(4.2917, rel=1e-3)
 
 
 def test_temperature_below_absolute_zero_fails():
@@ -231,16 +260,18 @@ def test_temperature_below_absolute_zero_fails():
 
 # Capacitance file
 
+CAPS = "cf = 1.6e-12\ncf_baseline = 1.6e-12\ncsum = 0.5e-12\nciin = 0.2e-12\n"
+
 @pytest.mark.parametrize(
     "text, message",
     [
-        ("cf = 1.6e-12\ncsum = 0.5e-12\ntemp = 85\n", "missing chold"),
-        ("cf = 1.6e-12\ncsum = 0.5e-12\nchold = 1e-12\ntemp = 85\nc_add = 1e-13\n", "unknown name 'c_add'"),
-        ("cf = 1.6\ncsum = 0.5e-12\nchold = 1e-12\ntemp = 85\n", "cf = 1.6 is not a capacitance"),
-        ("cf = 1.6e-12\ncsum = 0.5e-12\nchold = 1e-12\ntemp = 358.15\n", "not a temperature in C"),
-        ("cf = 1.6e-12\ncsum = 0.5e-12\nchold = 1e-12\ntemp 85\n", "expected 'name = value'"),
-        ("cf = 1.6e-12\ncf = 1.6e-12\ncsum = 0.5e-12\nchold = 1e-12\ntemp = 85\n", "cf given twice"),
-        ("cf = 1.6p\ncsum = 0.5e-12\nchold = 1e-12\ntemp = 85\n", "cf is not a number"),
+        (CAPS + "temp = 85\n", "missing chold"),
+        (CAPS + "chold = 1e-12\ntemp = 85\nc_add = 1e-13\n", "unknown name 'c_add'"),
+        (CAPS.replace("cf = 1.6e-12", "cf = 1.6", 1) + "chold = 1e-12\ntemp = 85\n", "cf = 1.6 is not a capacitance"),
+        (CAPS + "chold = 1e-12\ntemp = 358.15\n", "not a temperature in C"),
+        (CAPS + "chold = 1e-12\ntemp 85\n", "expected 'name = value'"),
+        ("cf = 1.6e-12\n" + CAPS + "chold = 1e-12\ntemp = 85\n", "cf given twice"),
+        (CAPS.replace("cf = 1.6e-12", "cf = 1.6p", 1) + "chold = 1e-12\ntemp = 85\n", "cf is not a number"),
     ],
     ids=["missing", "unknown", "picofarads", "kelvin", "no_equals", "twice", "suffix"],
 )
@@ -253,43 +284,87 @@ def test_bad_caps_fail(tmp_path, text, message):
 
 def test_caps_defaults_and_comments(tmp_path):
     path = tmp_path / "noise_caps.txt"
-    path.write_text("# gain 1\ncf = 1.6e-12\n\ncsum = 5e-13\nchold = 1e-12\ntemp = -40\nt_flattop = 7e-8\n")
+    path.write_text("# gain 1\ncf = 1.6e-12\ncf_baseline = 1.7e-12\n\ncsum = 5e-13\nciin = 2e-13\nchold = 1e-12\n"
+                    "temp = -40\nt_flattop = 7e-8\n")
     caps = noise.read_caps(path)
-    assert caps == {"cf": 1.6e-12, "csum": 5e-13, "chold": 1e-12, "temp": -40.0, "t_window": T, "t_flattop": 7e-8}
+    assert caps == {"cf": 1.6e-12, "cf_baseline": 1.7e-12, "csum": 5e-13, "ciin": 2e-13, "chold": 1e-12,
+                    "temp": -40.0, "t_window": T, "t_flattop": 7e-8}
 
 
 # Command
 
-def test_command_on_frame_folder():
-    result = run_estimator("--dir", str(CASES / "frame"))
+def test_command_on_frame_folder(frame_folder):
+    result = run_estimator("--dir", str(frame_folder))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["spectrum_na"] == pytest.approx(10.0, rel=0.005)
-    assert values["sampled_na"] == pytest.approx(3.993, rel=1e-3)
-    assert values["inoise_na"] == pytest.approx(math.hypot(10.0, 3.9934), rel=0.005)
+    assert values["sampled_na"] == pytest.approx(4.292, rel=1e-3)
+    assert values["inoise_na"] == pytest.approx(math.hypot(10.0, 4.2917), rel=0.005)
     assert values["spectrum_cal_na"] == pytest.approx(8.0, rel=0.005)
-    assert values["inoise_cal_na"] == pytest.approx(math.hypot(8.0, 3.9934), rel=0.005)
+    assert values["inoise_cal_na"] == pytest.approx(math.hypot(8.0, 4.2917), rel=0.005)
     # closing the loop removes sqrt(10^2 - 8^2) = 6 nA in quadrature
     assert values["cal_loop_effect_na"] == pytest.approx(-6.0, rel=0.01)
     assert "not a periodic noise analysis" in result.stdout
 
 
-def test_command_reads_signoff_dir():
-    result = run_estimator(env_extra={"SIGNOFF_DIR": str(CASES / "frame"), "SIGNOFF_TEMP": "85"})
+def test_block_shares_from_device_spectra(frame_folder):
+    result = noise.estimate_folder(frame_folder)
+    # 4kT/R of 100 MOhm at 85 C over a 40 ns window is 70.3 pA; 400 and 800 MOhm give a half and 1/sqrt(8)
+    assert result["ota_share"] == pytest.approx(70.32e-12, rel=0.01)
+    assert result["pedestal_share"] == pytest.approx(result["ota_share"] / 2, rel=1e-3)
+    assert result["bench_share"] == pytest.approx(result["ota_share"] / math.sqrt(8), rel=1e-3)
+
+
+def test_device_totals_drop_the_parts():
+    ones = np.ones(3)
+    vectors = {name: ones for name in ("frequency", "onoise_spectrum", "onoise.m.xdut.xota.xm2.msky130_nfet",
+                                       "onoise.m.xdut.xota.xm2.msky130_nfet.id", "onoise.m.xdut.xota.xm2.msky130_nfet.1overf",
+                                       "onoise_r.xdut.xpedestal.xr0a.rbody", "onoise_r.xdut.xpedestal.xr0a.rbody_thermal",
+                                       "onoise_rsupply", "onoise_rsupply_1overf")}
+    totals = noise.device_totals(vectors)
+    assert sorted(totals) == ["m.xdut.xota.xm2.msky130_nfet", "r.xdut.xpedestal.xr0a.rbody", "rsupply"]
+    assert [noise.block_of(name) for name in sorted(totals)] == ["ota", "pedestal", "bench"]
+    assert noise.block_of("m.xdut.xflip.xm87.msky130_pfet") == "flip_network"
+
+
+def test_cut_off_raw_fails(frame_folder, tmp_path):
+    data = (frame_folder / "noise_signal.raw").read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[: len(data) - 100])
+    with pytest.raises(NoiseInputError, match="cut off"):
+        noise.read_raw_plot(path)
+    path.write_bytes(data[:200])
+    with pytest.raises(NoiseInputError, match="cut off"):
+        noise.read_raw_plot(path)
+
+
+def test_raw_without_device_spectra_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = (CASES / "blocks.cir").read_text().replace("2g 1\n", "2g\n")
+    (tmp_path / "plain.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "plain.cir"], cwd=tmp_path, capture_output=True, timeout=120, check=True)
+    with pytest.raises(NoiseInputError, match="no device spectra"):
+        noise.block_densities(tmp_path / "noise_signal.raw", 1e-12)
+
+
+def test_command_reads_signoff_dir(frame_folder):
+    result = run_estimator(env_extra={"SIGNOFF_DIR": str(frame_folder), "SIGNOFF_TEMP": "85"})
     assert result.returncode == 0, result.stderr
     assert "inoise_na" in figures(result.stdout)
 
 
-def test_command_fails_on_corner_temperature_mismatch():
-    result = run_estimator("--dir", str(CASES / "frame"), env_extra={"SIGNOFF_TEMP": "-40"})
+def test_command_fails_on_corner_temperature_mismatch(frame_folder):
+    result = run_estimator("--dir", str(frame_folder), env_extra={"SIGNOFF_TEMP": "-40"})
     assert result.returncode != 0
     assert "corner runs at -40 C" in result.stderr
     assert "inoise_na" not in result.stdout
 
 
-@pytest.mark.parametrize("removed", ["inoise.dat", "inoise_cal.dat", "noise_caps.txt"])
-def test_command_fails_on_missing_file(tmp_path, removed):
-    shutil.copytree(CASES / "frame", tmp_path / "run")
+@pytest.mark.parametrize("removed", ["inoise_baseline.dat", "inoise_signal.dat", "inoise_cal.dat", "noise_caps.txt",
+                                     "noise_baseline.raw", "noise_signal.raw"])
+def test_command_fails_on_missing_file(frame_folder, tmp_path, removed):
+    shutil.copytree(frame_folder, tmp_path / "run")
     (tmp_path / "run" / removed).unlink()
     result = run_estimator("--dir", str(tmp_path / "run"))
     assert result.returncode != 0
@@ -297,8 +372,8 @@ def test_command_fails_on_missing_file(tmp_path, removed):
     assert result.stdout == ""
 
 
-def test_command_fails_on_bad_spectrum(tmp_path):
-    shutil.copytree(CASES / "frame", tmp_path / "run")
+def test_command_fails_on_bad_spectrum(frame_folder, tmp_path):
+    shutil.copytree(frame_folder, tmp_path / "run")
     shutil.copy(CASES / "truncated.dat", tmp_path / "run" / "inoise_cal.dat")
     result = run_estimator("--dir", str(tmp_path / "run"))
     assert result.returncode != 0
@@ -310,3 +385,11 @@ def test_command_fails_without_folder():
     result = run_estimator()
     assert result.returncode != 0
     assert "give --dir or set SIGNOFF_DIR" in result.stderr
+
+
+def test_command_lists_the_largest_devices(frame_folder):
+    result = run_estimator("--dir", str(frame_folder), "--devices", "2")
+    assert result.returncode == 0, result.stderr
+    listed = [line.split() for line in result.stdout.splitlines() if line.startswith("#")]
+    assert [fields[-1] for fields in listed] == ["r.xdut.xota.r1", "r.xdut.xpedestal.r1"]
+    assert float(listed[0][1]) == pytest.approx(0.0703, rel=0.01)
