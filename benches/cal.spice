@@ -3,6 +3,7 @@ rangeflip cal: calibration of the whole channel from power-up, vg starting at 0 
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/preset.inc
 
 .param vdd=1.8 iped=50u cstray=5p
 .param isteady={iped}

@@ -4,6 +4,7 @@
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/preset.inc
 
 .param vdd=1.8 iped=50u cstray=5p
 .param isteady={iped}
@@ -16,9 +17,6 @@
 
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
 
-* The figures are microamps of residual, so the default tolerance serves, and the
-* 4 us of calibration with the clock running costs a quarter less.
-.options reltol=1e-3
 
 .control
 set num_threads=1

@@ -22,23 +22,6 @@ cstray pad 0 {cstray}
 
 .control
 set num_threads=1
-op
-let residual_na = abs(-i(vsensor) - i(vpedgnd))*1e9
-echo "residual_na = $&residual_na"
-let vg_v = v(xdut.xpedestal.vg)
-echo "vg_v = $&vg_v"
-let out_v = v(out)
-echo "out_v = $&out_v"
-
-* degeneration drop of the active branches
-let drops = vector(4)
-let drops[0] = v(xdut.xpedestal.s0) - v(xdut.xpedestal.t0)
-let drops[1] = v(xdut.xpedestal.s1) - v(xdut.xpedestal.t1)
-let drops[2] = v(xdut.xpedestal.s2) - v(xdut.xpedestal.t2)
-let drops[3] = v(xdut.xpedestal.s3) - v(xdut.xpedestal.t3)
-let degeneration_v = vecmax(drops)
-echo "degeneration_v = $&degeneration_v"
-
 ac dec 40 100 1g
 let voltage_ratio = -v(out)/v(out_inv)
 alterparam injection=0

@@ -1,35 +1,56 @@
-rangeflip history: a 100 nA frame after a 20 uA frame against one after a quiet frame
+rangeflip history: memory of a 20 uA frame, against a twin channel that saw a quiet frame
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/preset.inc
 
 .param vdd=1.8 iped=50u cstray=5p istep=100n ilarge=20u
 .param isteady={iped}
+.csparam large_ratio = {ilarge/istep}
 
 .include $ROOT/benches/trim.inc
 
-* Frame 1 settles the channel, frame 2 is quiet, frame 3 carries 100 nA, frame 4
-* 20 uA and frame 5 100 nA. Each signal starts at its frame's flattop and ends as
-* the next frame begins.
-isignal sensor_supply pad pwl(0 0 1065.5n 0 1066.5n {istep} 1165.5n {istep} 1166.5n 0
-+ 1265.5n 0 1266.5n {ilarge} 1365.5n {ilarge} 1366.5n 0 1465.5n 0 1466.5n {istep})
+* Two channels run on the same sequencer, each with its own supply, sensor,
+* bias and ADC load. Frame 1 settles both. In frame 2 the channel under test takes 20 uA
+* and its twin nothing, and in frame 3 both take 100 nA. Whatever the twin's
+* frame 3 does not share is memory of the large frame, and drift cancels.
+* Each signal starts at its frame's flattop and ends as the next frame begins.
+isignal sensor_supply pad pwl(0 0 865.5n 0 866.5n {ilarge} 965.5n {ilarge} 966.5n 0
++ 1065.5n 0 1066.5n {istep})
+
+vsupply_twin vdd_twin_src 0 {vdd}
+rsupply_twin vdd_twin_src vdd_twin 0.5
+ibias_twin vdd_twin ibias_twin 10u
+rbias_twin_source vdd_twin ibias_twin 10meg
+xtwin pad_twin hold_twin out_twin ibias_twin code0 code1 code2 code3 g0 g1 g2 g3
++ win rst_b p1_b p2_b p3 p4 smp cal vdd_twin 0 vssp channel
+isteady_twin sensor_supply pad_twin {isteady}
+isignal_twin sensor_supply pad_twin pwl(0 0 1065.5n 0 1066.5n {istep})
+rsensor_twin sensor_supply pad_twin 200k
+cstray_twin pad_twin 0 {cstray}
+xadc_load_twin hold_twin 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+.ic v(xtwin.xpedestal.vg)={vgset} v(xtwin.xinverting.ni)={0.55*vdd}
 
 .control
 set num_threads=1
-save v(hold)
-tran 0.1n 1592n
-meas tran quiet find v(hold) at=991n
-meas tran after_quiet find v(hold) at=1191n
-meas tran large find v(hold) at=1391n
-meas tran after_large find v(hold) at=1591n
+save v(hold) v(hold_twin)
+tran 0.1n 1192n
+
+* frame 2 held from 985 ns, frame 3 from 1185 ns
+meas tran large find v(hold) at=991n
+meas tran quiet find v(hold_twin) at=991n
+meas tran after_large find v(hold) at=1191n
+meas tran after_quiet find v(hold_twin) at=1191n
 let step_quiet_mv = (quiet - after_quiet)*1000
 let step_after_large_mv = (quiet - after_large)*1000
 let large_mv = (quiet - large)*1000
-let change_pct = abs(step_after_large_mv - step_quiet_mv)/step_quiet_mv*100
+let memory_mv = abs(after_large - after_quiet)*1000
+let linearity_pct = abs(large_mv/(step_quiet_mv*large_ratio) - 1)*100
 echo "step_quiet_mv = $&step_quiet_mv"
 echo "step_after_large_mv = $&step_after_large_mv"
 echo "large_mv = $&large_mv"
-echo "change_pct = $&change_pct"
+echo "memory_mv = $&memory_mv"
+echo "linearity_pct = $&linearity_pct"
 .endc
 .end

@@ -3,6 +3,7 @@ rangeflip offset: zero-signal output after one clear and one frame, with mismatc
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/preset.inc
 
 .param vdd=1.8 iped=50u cstray=5p
 .param isteady={iped}

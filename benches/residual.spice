@@ -3,6 +3,7 @@ rangeflip residual: zero-signal output as the residual steps from -3 to +3 uA
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/preset.inc
 
 .param vdd=1.8 iped=50u cstray=5p
 .param isteady={iped - 3u}

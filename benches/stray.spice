@@ -3,6 +3,7 @@ rangeflip stray: 100 nA step output with 0.5 pF and with 5 pF of sensor stray, 5
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/preset.inc
 
 .param vdd=1.8 iped=50u istep=100n
 .param isteady={iped} cstray=0.5p

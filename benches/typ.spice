@@ -3,6 +3,7 @@ rangeflip typ: one frame at the typical corner with a 100 nA step, waveforms for
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/frame.inc
+.include $ROOT/benches/preset.inc
 
 .param vdd=1.8 iped=50u cstray=5p istep=100n
 .param isteady={iped}

@@ -42,10 +42,13 @@ def section(path, name):
             yield line
 
 
-def header(process, vdd, temp, params, seed=None):
+def header(process, vdd, temp, params, seed=None, rescap=None):
     if process not in PROCESSES:
         raise SimError(f"unknown corner {process!r}; choose one of {', '.join(PROCESSES)}")
-    corner = RES_CAP[process]
+    if rescap not in (None, "nom", "low", "high"):
+        raise SimError(f"unknown resistor and capacitor corner {rescap!r}; choose nom, low or high")
+    # resistors and capacitors follow the process unless a crossing sets them
+    corner = rescap or RES_CAP[process]
     # a seed draws one mismatch sample from the kit's _mm section
     models = "\n".join(section(library(), process + ("_mm" if seed else "")))
     if corner != "nom":
@@ -93,20 +96,20 @@ def linked_cosim(lines, folder):
         yield line
 
 
-def deck_text(deck, process, vdd, temp, params, seed=None, folder="."):
+def deck_text(deck, process, vdd, temp, params, seed=None, folder=".", rescap=None):
     lines = list(linked_cosim(list(expanded(deck)), folder))
     title, body = lines[0], [line for line in lines[1:] if not KIT_LINE.match(line)]
     # the run's parameters follow the deck's own defaults, and the last .param wins
     end = next((n for n, line in enumerate(body) if line.strip().lower() == ".end"), len(body))
-    return "\n".join([title, *body[:end], header(process, vdd, temp, params, seed), ".end", ""])
+    return "\n".join([title, *body[:end], header(process, vdd, temp, params, seed, rescap), ".end", ""])
 
 
-def run(deck, folder, process="tt", vdd=1.8, temp=27, params=None, seed=None, minutes=30):
+def run(deck, folder, process="tt", vdd=1.8, temp=27, params=None, seed=None, minutes=30, rescap=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
     path = folder / "run.sp"
-    path.write_text(deck_text(deck, process, vdd, temp, params or {}, seed, folder))
+    path.write_text(deck_text(deck, process, vdd, temp, params or {}, seed, folder, rescap))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
@@ -132,6 +135,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--param", action="append", default=[], help="name=value, passed as .param")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed (1 or more)")
+    parser.add_argument("--rescap", choices=("nom", "low", "high"), help="resistor and capacitor corner (default: the process's own)")
     args = parser.parse_args(argv)
     params = {}
     for item in args.param:
@@ -142,7 +146,7 @@ def main(argv=None):
     try:
         if args.seed is not None and args.seed < 1:
             parser.error("--seed takes a whole number from 1")
-        values = run(args.deck, args.out, args.corner, args.vdd, args.temp, params, args.seed)
+        values = run(args.deck, args.out, args.corner, args.vdd, args.temp, params, args.seed, rescap=args.rescap)
     except SimError as error:
         print(f"sim.py: {error}", file=sys.stderr)
         return 1

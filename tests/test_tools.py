@@ -55,6 +55,14 @@ def test_slow_corner_takes_high_resistors_and_capacitors():
     assert "res_nom" not in text and ".temp -40" in text and ".param vdd=1.62" in text
 
 
+def test_a_crossing_sets_resistors_and_capacitors_apart():
+    text = sim.header("ff", 1.98, 85, {}, None, rescap="high")
+    assert "parameters_fet_ff.spice" in text
+    assert "parameters_res_high.spice" in text and "res_high__cap_high.spice" in text and "res_low" not in text
+    with pytest.raises(sim.SimError, match="choose nom, low or high"):
+        sim.header("ff", 1.98, 85, {}, None, rescap="nokit")
+
+
 def test_a_seed_takes_the_mismatch_section():
     text = sim.header("tt", 1.8, 27, {}, 7)
     assert ".option seed=7" in text and "MC_MM_SWITCH=1" in text.replace(" ", "").upper()
