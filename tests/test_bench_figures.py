@@ -66,11 +66,20 @@ def test_calhold_residual_is_sensor_less_pedestal(sensor, pedestal, residual):
     assert value == pytest.approx(residual, rel=1e-6)
 
 
-def test_history_change_against_the_quiet_frame():
-    inputs = {"quiet": 1.18, "after_quiet": 1.1776, "after_large": 1.1775, "large": 0.7}
-    names = ["step_quiet_mv", "step_after_large_mv", "change_pct"]
-    value = evaluate("history.spice", names, inputs, "change_pct")
-    assert value == pytest.approx(100 * 0.1 / 2.4, rel=1e-4)
+@pytest.mark.parametrize("after_large, after_quiet", [(1.1775, 1.1776), (1.1776, 1.1775)])
+def test_history_memory_is_the_difference_from_the_twin(after_large, after_quiet):
+    inputs = {"quiet": 1.18, "after_quiet": after_quiet, "after_large": after_large, "large": 0.7}
+    value = evaluate("history.spice", ["memory_mv"], inputs, "memory_mv")
+    assert value == pytest.approx(0.1, rel=1e-4)
+
+
+@pytest.mark.parametrize("large, percent", [(1.18 - 0.4848, 1.0), (1.18 - 0.4752, 1.0), (1.18 - 0.48, 0.0)])
+def test_history_linearity_against_the_small_step(large, percent):
+    # a 100 nA step of 2.4 mV scales to 480 mV at 20 uA; 1% above and below both read 1%
+    inputs = {"quiet": 1.18, "after_quiet": 1.1776, "after_large": 1.1775, "large": large, "large_ratio": 200}
+    names = ["step_quiet_mv", "large_mv", "linearity_pct"]
+    value = evaluate("history.spice", names, inputs, "linearity_pct")
+    assert value == pytest.approx(percent, abs=1e-6)
 
 
 def test_missing_line_fails():
