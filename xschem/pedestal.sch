@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vg}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=s0}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vssp}
 T {unit branch, long L for matching and low 1/f} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R0A W=1 L=180 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R0A W=1 L=176 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=s0}
 C {lab_pin.sym} 320 -30 0 0 {name=l6 lab=r0}
 C {lab_pin.sym} 300 0 0 0 {name=l7 lab=vssp}
-T {2R: two 60k units, 3.6 uA gives 0.43 V} 380 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R0B W=1 L=180 model=res_high_po spiceprefix=X mult=1}
+T {2R: two 59k units, 3.6 uA gives 0.42 V, 0.49 V with high R at 85 C} 380 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R0B W=1 L=176 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 30 0 0 {name=l8 lab=r0}
 C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=t0}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vssp}
@@ -42,11 +42,11 @@ C {lab_pin.sym} -20 220 0 0 {name=l16 lab=vg}
 C {lab_pin.sym} 20 250 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 20 220 0 0 {name=l18 lab=vssp}
 T {two units} 60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 220 0 0 {name=R1 W=1 L=180 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 220 0 0 {name=R1 W=1 L=176 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 250 0 0 {name=l19 lab=s1}
 C {lab_pin.sym} 320 190 0 0 {name=l20 lab=t1}
 C {lab_pin.sym} 300 220 0 0 {name=l21 lab=vssp}
-T {R: one 60k unit} 380 260 0 0 0.2 0.2 {}
+T {R: one 59k unit} 380 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 220 0 0 {name=N1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 190 0 0 {name=l22 lab=t1}
 C {lab_pin.sym} 620 220 0 0 {name=l23 lab=code1}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 940 220 0 0 {name=l27 lab=vg}
 C {lab_pin.sym} 980 250 0 0 {name=l28 lab=s2}
 C {lab_pin.sym} 980 220 0 0 {name=l29 lab=vssp}
 T {four units} 1020 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R2 W=1 L=180 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R2 W=1 L=176 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 0 470 0 0 {name=l30 lab=s2}
 C {lab_pin.sym} 0 410 0 0 {name=l31 lab=t2}
 C {lab_pin.sym} -20 440 0 0 {name=l32 lab=vssp}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 620 440 0 0 {name=l38 lab=vg}
 C {lab_pin.sym} 660 470 0 0 {name=l39 lab=s3}
 C {lab_pin.sym} 660 440 0 0 {name=l40 lab=vssp}
 T {eight units} 700 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=R3 W=1 L=180 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=R3 W=1 L=176 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 960 470 0 0 {name=l41 lab=s3}
 C {lab_pin.sym} 960 410 0 0 {name=l42 lab=t3}
 C {lab_pin.sym} 940 440 0 0 {name=l43 lab=vssp}
