@@ -20,13 +20,13 @@ is extracted yet. Noise is an estimate from .noise, weighted by the trapezoid, p
 
 | edge (10 ns) | event | purpose |
 |---|---|---|
-| 0 | S_dump takes the input | the signal window ends |
-| 1 | S_smp opens, then S_rst closes | the settled output is held, C_f is reset |
-| 2 | S3 and S4 open, S1, S2 and C_add close | clear, C_f and C_add shorted by S_rst |
+| 0 | S_dump takes the input | the signal window ends; the loop settles for two cycles |
+| 2 | S_smp opens, then S_rst closes | the settled output is held, C_f is reset |
+| 3 | S3 and S4 open, S1, S2 and C_add close | clear, C_f and C_add shorted by S_rst |
 | 6 | S_rst opens, then S_in takes the input | baseline window, 40 ns |
-| 10 | S_dump takes the input | flattop starts; a step is expected here |
-| 11 | S2 and C_add open, then S1, then S_rst closes | baseline charge cut with the loop settled |
-| 12 | S4 and S_smp close | plate A to out under S_rst; the previous sample leaves the hold |
+| 10 | S_dump takes the input | flattop starts; a step is expected here; the loop settles for two cycles |
+| 12 | S2 and C_add open, then S1, then S_rst closes | baseline charge cut with the loop settled |
+| 13 | S4 and S_smp close | plate A to out under S_rst; the previous sample leaves the hold |
 | 16 | S_rst opens, then S_in takes the input, then S3 closes | signal window, 40 ns, plate B to the summing node |
 
 The sequencer makes each edge on the 100 MHz clock; the orderings within an edge ("then") are delays in the
