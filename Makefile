@@ -19,7 +19,7 @@ CSTRAY ?= 5p
 SAMPLES ?= 30
 
 .PHONY: all netlists sequencer check-corner typ step cal hold mc test seq seq-bench signoff clean
-.PHONY: core model datasheet linearity
+.PHONY: core model datasheet linearity layout crossed
 
 all: netlists sequencer
 
@@ -83,6 +83,21 @@ seq-bench:
 
 signoff: all
 	signoff run signoff/rangeflip.toml
+
+# Drawn blocks: each Magic script writes its GDS and .mag into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
+
+# Each block's shortest bench at the crossed corners, into doc/crossed_corners.md (outside CI)
+crossed: all
+	$(PYTHON) rangeflip/crossed.py --workers 4
 
 # Parts not built yet; each stands in signoff/pending
 core model datasheet linearity:

@@ -78,9 +78,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossed_corners.md"))
+    parser.add_argument("--bench", action="append", help="run only this bench (by deck name, repeatable)")
     args = parser.parse_args(argv)
 
-    jobs = [(*check, crossing, temp) for check in CHECKS for crossing in CROSSINGS for temp in TEMPERATURES]
+    checks = [check for check in CHECKS if not args.bench or Path(check[1]).stem in args.bench]
+    if not checks:
+        parser.error(f"no bench named {', '.join(args.bench)}")
+    jobs = [(*check, crossing, temp) for check in checks for crossing in CROSSINGS for temp in TEMPERATURES]
     with ThreadPoolExecutor(args.workers) as pool:
         rows = [row for result in pool.map(run_one, jobs) for row in result]
 

@@ -48,7 +48,7 @@ def test_driver_order_takes_the_smallest(late):
             times[first] = clock
         times[second] = times[first] + (-50e-12 if n == late else 300e-12)
     names = ["order", "driver_order_ps"]
-    value = evaluate("step.spice", names, times, "driver_order_ps")
+    value = evaluate("orderings.inc", names, times, "driver_order_ps")
     assert value == pytest.approx(-50, abs=0.01)
 
 
