@@ -7,7 +7,8 @@ rangeflip cascode: pad headroom, settling of a 100 nA step and input impedance o
 .csparam startup_run = {startup}
 
 * With startup=1 every supply ramps from 0 V in 2 us and the deck only times the
-* settling of the pad. Otherwise the supplies are flat.
+* settling of the pad and of the quiet gate, from the end of the ramp. Otherwise
+* the supplies are flat.
 .param ramp_from = {startup > 0 ? 0 : 1}
 
 * supply and the master bias diode, fed through the source's own impedance
@@ -37,13 +38,19 @@ xdut in iin vbn vdd 0 cascode
 set num_threads=1
 
 if startup_run > 0
-* power-up: time until the pad stays within 5 mV of where it ends
-  tran 0.2u 3m 0 0.5u
+* power-up: time from the end of the ramp until the pad stays within 5 mV of
+* where it ends, and the quiet gate within 10 mV
+  tran 20n 3m 0 50n
   meas tran pad_final avg v(in) from=2.8m to=3m
+  meas tran quiet_final avg v(xdut.gate_quiet) from=2.8m to=3m
   let pad_error = abs(v(in) - pad_final)
+  let quiet_error = abs(v(xdut.gate_quiet) - quiet_final)
   meas tran pad_settled when pad_error=5m cross=last
-  let startup_us = pad_settled*1e6
+  meas tran quiet_settled when quiet_error=10m cross=last
+  let startup_us = (pad_settled - 2u)*1e6
+  let quiet_settle_us = (quiet_settled - 2u)*1e6
   echo "startup_us = $&startup_us"
+  echo "quiet_settle_us = $&quiet_settle_us"
   quit
 end
 
