@@ -20,15 +20,20 @@ rsensor sensor_supply pad 200k noisy=0
 cstray pad 0 {cstray}
 
 * Operating point only. In the window the summing node has no DC path, so a
-* silent 1 GOhm gives it one. vg is fed through 1 kH from the value the
-* calibration found, exactly at DC and open from 100 kHz up, where it floats
-* on C_hold as it does in a frame. An inductor is used because the open cal
-* switch leaks enough to pull a resistive feed off by millivolts. In the
-* calibration state the feed is open.
+* silent 1 GOhm gives it one, and the output, which would otherwise rest
+* wherever a sub-nA residual through that path puts it, is held at vref. vg is
+* fed from the value the calibration found. Both feeds go through 1 kH, exact at
+* DC and open from 100 kHz up, where vg floats on C_hold as it does in a frame.
+* An inductor is used because the open cal switch leaks enough to pull a
+* resistive feed off by millivolts. In the calibration state the feeds are open.
+.param vout_hold=1.1
 rdc out sum 1g noisy=0
 vvg vg_src 0 {vgset}
 rvg vg_src vg_feed {1 + s_cal*1e15} noisy=0
 lvg vg_feed xdut.xpedestal.vg 1k
+vout out_src 0 {vout_hold}
+rout out_src out_feed {1 + s_cal*1e15} noisy=0
+lout out_feed out 1k
 
 * capacitance probes, silent outside their own runs
 iprobe_sum 0 sum dc 0 ac {probe_sum}
@@ -41,6 +46,8 @@ set num_threads=1
 op
 let vg_cal = v(xdut.xpedestal.vg)
 set vg_cal = "$&vg_cal"
+let vref_cal = v(xdut.xota.vref)
+set vref_cal = "$&vref_cal"
 let temp_c = @rsensor[temp]
 set temp_c = "$&temp_c"
 noise v(out) isteady dec 20 100k 2g
@@ -52,6 +59,7 @@ set cal_plot = $curplot
 * node with the input node through S_in. S_dump's buffer looks inductive, so
 * the input node is taken as the difference.
 alterparam vgset=$vg_cal
+alterparam vout_hold=$vref_cal
 alterparam s_cal=0
 alterparam s_win=0
 alterparam s_p1=0
@@ -86,6 +94,8 @@ op
 let vg_frame = v(xdut.xpedestal.vg)
 let vg_shift_mv = abs(vg_frame - $vg_cal)*1000
 echo "vg_shift_mv = $&vg_shift_mv"
+let out_offset_mv = (v(out) - v(xdut.xota.vref))*1000
+echo "out_offset_mv = $&out_offset_mv"
 ac lin 1 1meg 1meg
 let cf_baseline = 1/(2*pi*1e6*abs(v(out)))
 set cf_baseline = "$&cf_baseline"
