@@ -34,6 +34,8 @@ def evaluate(deck, names, inputs, figure):
         path.write_text(text)
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60, cwd=folder)
     values = dict(FIGURE.findall(done.stdout))
-    if done.returncode or figure not in values:
+    # an error anywhere voids the run, as it does in signoff
+    errors = re.findall(r"^Error.*$", done.stdout + done.stderr, re.M)
+    if done.returncode or errors or figure not in values:
         raise AssertionError(f"ngspice gave no {figure}:\n{done.stdout}\n{done.stderr}")
     return float(values[figure])

@@ -100,16 +100,16 @@ def test_cascode_supply_current():
     assert value == pytest.approx(16.5, rel=1e-9)
 
 
-SETTLE_NAMES = ["first_step", "last_step", "ratio", "shrinking", "converging", "significant", "settle_left",
-                "settle_mv"]
+SETTLE_NAMES = ["first_change", "last_change", "drift_step", "ratio", "shrinking", "converging", "significant",
+                "settle_left", "settle_mv", "drift", "drift_uv_per_ns"]
 
 
-def settle_inputs(tails):
-    """Three samples 2 ns apart at each of the four instants, each a tail a*exp(-t/tau) on its own level."""
+def settle_inputs(tails, drift=0.0):
+    """Four samples 2 ns apart at each instant: a level, a tail a*exp(-t/tau) and a steady drift in V/s."""
     inputs = {}
     for name, (level, amplitude, tau) in zip(("cut2", "smp2", "cut3", "smp3"), tails):
-        for suffix, t in (("a", -4e-9), ("b", -2e-9), ("c", 0.0)):
-            inputs[f"{name}_{suffix}"] = level + amplitude * math.exp(-t / tau)
+        for suffix, t in (("a", -6e-9), ("b", -4e-9), ("c", -2e-9), ("d", 0.0)):
+            inputs[f"{name}_{suffix}"] = level + amplitude * math.exp(-t / tau) + drift * t
     return inputs
 
 
@@ -122,17 +122,31 @@ def test_settle_extrapolates_the_slowest_tail(slow):
     assert value == pytest.approx(0.2, rel=1e-3)
 
 
-def test_settle_counts_a_reversed_step_in_full():
+def test_settle_takes_a_steady_drift_apart():
+    tails = [(1.1, 1e-6, 2e-9)] * 3 + [(1.1, -2e-4, 5e-9)]
+    inputs = settle_inputs(tails, drift=2e3)
+    assert evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv") == pytest.approx(0.2, rel=1e-3)
+    assert evaluate("settle.inc", SETTLE_NAMES, inputs, "drift_uv_per_ns") == pytest.approx(2.0, rel=1e-3)
+
+
+def test_settle_counts_a_reversed_change_in_full():
     inputs = settle_inputs([(1.1, 1e-6, 2e-9)] * 4)
-    # the tail falls, so a last step up reverses it
-    inputs["smp3_c"] = inputs["smp3_b"] + 3e-4
+    # the tail's steps shrink toward zero, so a last step that jumps the other way reverses it
+    inputs["smp3_d"] = inputs["smp3_c"] - 3e-4
     value = evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv")
-    assert value == pytest.approx(0.3, rel=1e-3)
+    assert value == pytest.approx(0.3, rel=0.02)
 
 
-def test_settle_fails_a_tail_that_does_not_shrink():
+def test_settle_fails_a_change_that_does_not_shrink():
     inputs = settle_inputs([(1.1, 1e-6, 2e-9)] * 4)
-    inputs["cut3_b"] = inputs["cut3_a"] + 1e-5
-    inputs["cut3_c"] = inputs["cut3_b"] + 1e-5
+    for step, suffix in enumerate(("b", "c", "d"), start=1):
+        inputs[f"cut3_{suffix}"] = inputs["cut3_a"] + 1e-5 * step * step
     value = evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv")
     assert value >= 1000
+
+
+def test_settle_without_a_sample_fails():
+    inputs = settle_inputs([(1.1, 1e-6, 2e-9)] * 4)
+    del inputs["smp2_b"]
+    with pytest.raises(AssertionError):
+        evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv")
