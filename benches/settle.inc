@@ -1,9 +1,11 @@
 * Settling left at the charge cut (edge 12, on C_f) and at the sample (edge 2,
-* on the hold) of frames 2 and 3. Four points 2 ns apart give three steps; a
-* steady drift (leakage into the summing node) is the part the steps share and
-* is printed apart, and what remains is extrapolated as one exponential. A last
-* change that reverses counts in full, and one that does not shrink counts as
-* 1 V. Changes under 0.1 uV are solver noise and count as they are.
+* on the hold) of frames 2 and 3, from four points 2 ns apart. The last two
+* steps are extrapolated as one exponential, which a drift inside them moves by
+* about its share of the last step. Where they do not shrink, a steady
+* drift (leakage into the summing node) is taken apart first, from the change
+* between steps, and printed on its own. A change that reverses counts in full,
+* and one that still does not shrink counts as 1 V. Changes under 0.1 uV are
+* solver noise and count as they are.
 let plate = v(out) - v(xdut.sum)
 meas tran cut2_a find plate at=879n
 meas tran cut2_b find plate at=881n
@@ -21,31 +23,54 @@ meas tran smp3_a find v(hold) at=1179n
 meas tran smp3_b find v(hold) at=1181n
 meas tran smp3_c find v(hold) at=1183n
 meas tran smp3_d find v(hold) at=1185n
-let first_change = vector(4)
-let last_change = vector(4)
-let drift_step = vector(4)
-let first_change[0] = (cut2_c - cut2_b) - (cut2_b - cut2_a)
-let last_change[0] = (cut2_d - cut2_c) - (cut2_c - cut2_b)
-let drift_step[0] = cut2_d - cut2_c
-let first_change[1] = (smp2_c - smp2_b) - (smp2_b - smp2_a)
-let last_change[1] = (smp2_d - smp2_c) - (smp2_c - smp2_b)
-let drift_step[1] = smp2_d - smp2_c
-let first_change[2] = (cut3_c - cut3_b) - (cut3_b - cut3_a)
-let last_change[2] = (cut3_d - cut3_c) - (cut3_c - cut3_b)
-let drift_step[2] = cut3_d - cut3_c
-let first_change[3] = (smp3_c - smp3_b) - (smp3_b - smp3_a)
-let last_change[3] = (smp3_d - smp3_c) - (smp3_c - smp3_b)
-let drift_step[3] = smp3_d - smp3_c
-let ratio = last_change/(first_change + 1e-15)
-let shrinking = ratio gt 0
-let converging = ratio lt 1
-let significant = abs(last_change) gt 1e-7
-* the tail's last 2 ns step is last_change r/(r - 1); what it has left is that times r/(1 - r)
-let settle_left = shrinking*converging*abs(last_change)*ratio*ratio/((1 - shrinking*converging*ratio)^2)
-let settle_left = settle_left + (1 - shrinking)*abs(last_change) + shrinking*(1 - converging)
-let settle_left = significant*settle_left + (1 - significant)*abs(last_change)
+let steps = vector(12)
+let steps[0] = cut2_b - cut2_a
+let steps[1] = cut2_c - cut2_b
+let steps[2] = cut2_d - cut2_c
+let steps[3] = smp2_b - smp2_a
+let steps[4] = smp2_c - smp2_b
+let steps[5] = smp2_d - smp2_c
+let steps[6] = cut3_b - cut3_a
+let steps[7] = cut3_c - cut3_b
+let steps[8] = cut3_d - cut3_c
+let steps[9] = smp3_b - smp3_a
+let steps[10] = smp3_c - smp3_b
+let steps[11] = smp3_d - smp3_c
+let first = vector(4)
+let second = vector(4)
+let third = vector(4)
+let first[0] = steps[0]
+let second[0] = steps[1]
+let third[0] = steps[2]
+let first[1] = steps[3]
+let second[1] = steps[4]
+let third[1] = steps[5]
+let first[2] = steps[6]
+let second[2] = steps[7]
+let third[2] = steps[8]
+let first[3] = steps[9]
+let second[3] = steps[10]
+let third[3] = steps[11]
+
+* one exponential from the last two steps
+let ratio = third/(second + 1e-15)
+let tail = (ratio gt 0)*(ratio lt 0.9)
+let quiet = abs(third) lt 1e-7
+let direct = tail + quiet - tail*quiet
+let left_direct = tail*abs(third)*ratio/(1 - tail*ratio) + (1 - tail)*abs(third)
+
+* the same after a steady drift is taken apart
+let first_change = second - first
+let last_change = third - second
+let change_ratio = last_change/(first_change + 1e-15)
+let change_tail = (change_ratio gt 0)*(change_ratio lt 0.9)
+let change_quiet = abs(last_change) lt 1e-7
+let left_drift = change_tail*abs(last_change)*change_ratio*change_ratio/((1 - change_tail*change_ratio)^2)
+let left_drift = left_drift + (change_ratio le 0)*abs(last_change) + (change_ratio ge 0.9)
+let left_drift = change_quiet*abs(last_change) + (1 - change_quiet)*left_drift
+
+let settle_left = direct*left_direct + (1 - direct)*left_drift
 let settle_mv = vecmax(settle_left)*1000
-let drift = drift_step - shrinking*converging*last_change*ratio/(ratio - 1 + (1 - shrinking*converging))
-let drift_uv_per_ns = vecmax(abs(drift))*1e6/2
+let drift_uv_per_ns = vecmax((1 - direct)*abs(third))*1e6/2
 echo "settle_mv = $&settle_mv"
 echo "drift_uv_per_ns = $&drift_uv_per_ns"

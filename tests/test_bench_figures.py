@@ -100,8 +100,9 @@ def test_cascode_supply_current():
     assert value == pytest.approx(16.5, rel=1e-9)
 
 
-SETTLE_NAMES = ["first_change", "last_change", "drift_step", "ratio", "shrinking", "converging", "significant",
-                "settle_left", "settle_mv", "drift", "drift_uv_per_ns"]
+SETTLE_NAMES = ["steps", "first", "second", "third", "ratio", "tail", "quiet", "direct", "left_direct",
+                "first_change", "last_change", "change_ratio", "change_tail", "change_quiet", "left_drift",
+                "settle_left", "settle_mv", "drift_uv_per_ns"]
 
 
 def settle_inputs(tails, drift=0.0):
@@ -123,10 +124,18 @@ def test_settle_extrapolates_the_slowest_tail(slow):
 
 
 def test_settle_takes_a_steady_drift_apart():
+    # 2 uV/ns of leakage with no tail to speak of reads as settled, and the drift is printed
+    inputs = settle_inputs([(1.1, 1e-8, 2e-9)] * 4, drift=2e3)
+    assert evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv") < 0.001
+    assert evaluate("settle.inc", SETTLE_NAMES, inputs, "drift_uv_per_ns") == pytest.approx(2.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("drift", [2e3, -2e3])
+def test_settle_with_drift_within_a_tenth(drift):
+    # a 0.2 mV tail on 2 uV/ns of drift either way reads within a tenth of 0.2 mV
     tails = [(1.1, 1e-6, 2e-9)] * 3 + [(1.1, -2e-4, 5e-9)]
-    inputs = settle_inputs(tails, drift=2e3)
-    assert evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv") == pytest.approx(0.2, rel=1e-3)
-    assert evaluate("settle.inc", SETTLE_NAMES, inputs, "drift_uv_per_ns") == pytest.approx(2.0, rel=1e-3)
+    value = evaluate("settle.inc", SETTLE_NAMES, settle_inputs(tails, drift=drift), "settle_mv")
+    assert value == pytest.approx(0.2, rel=0.1)
 
 
 def test_settle_counts_a_reversed_change_in_full():
