@@ -7,6 +7,9 @@ rangeflip residual_settled: zero-signal output change from -3 to +3 uA, first fr
 .param vdd=1.8 iped=50u cstray=5p
 .param isteady={iped - 3u}
 
+* signoff runs every bench at this tolerance, so the deck sets it for make targets too
+.option reltol=1e-4
+
 .include $ROOT/benches/trim.inc
 
 * The same stimulus as residual.spice: -3 uA in frame 2, a 6 uA step at 992 ns.
