@@ -11,26 +11,17 @@ rangeflip history: memory of a 20 uA frame, against a twin channel that saw a qu
 
 .include $ROOT/benches/trim.inc
 
-* Two channels run on the same sequencer, each with its own supply, sensor,
-* bias and ADC load. Frame 1 settles both. In frame 2 the channel under test takes 20 uA
-* and its twin nothing, and in frame 3 both take 100 nA. Whatever the twin's
-* frame 3 does not share is memory of the large frame, and drift cancels.
+* The channel under test and its twin run on the same sequencer. Frame 1
+* settles both. In frame 2 the channel under test takes 20 uA and its twin
+* nothing, and in frame 3 both take 100 nA. Whatever the twin's frame 3 does
+* not share is memory of the large frame, and drift cancels.
 * Each signal starts at its frame's flattop and ends as the next frame begins.
 isignal sensor_supply pad pwl(0 0 865.5n 0 866.5n {ilarge} 965.5n {ilarge} 966.5n 0
 + 1065.5n 0 1066.5n {istep})
 
-vsupply_twin vdd_twin_src 0 {vdd}
-rsupply_twin vdd_twin_src vdd_twin 0.5
-ibias_twin vdd_twin ibias_twin 10u
-rbias_twin_source vdd_twin ibias_twin 10meg
-xtwin pad_twin hold_twin out_twin ibias_twin code0 code1 code2 code3 g0 g1 g2 g3
-+ win rst_b p1_b p2_b p3 p4 smp cal vdd_twin 0 vssp channel
-isteady_twin sensor_supply pad_twin {isteady}
-isignal_twin sensor_supply pad_twin pwl(0 0 1065.5n 0 1066.5n {istep})
-rsensor_twin sensor_supply pad_twin 200k
-cstray_twin pad_twin 0 {cstray}
-xadc_load_twin hold_twin 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-.ic v(xtwin.xpedestal.vg)={vgset} v(xtwin.xinverting.ni)={0.55*vdd}
+.include $ROOT/benches/twin.inc
+isteady_twin sensor_twin pad_twin {isteady}
+isignal_twin sensor_twin pad_twin pwl(0 0 1065.5n 0 1066.5n {istep})
 
 .control
 set num_threads=1

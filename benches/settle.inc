@@ -5,24 +5,24 @@
 * drift (leakage into the summing node) is taken apart first, from the change
 * between steps, and printed on its own. A change that reverses counts in full,
 * and one that still does not shrink counts as 1 V. Changes under 0.1 uV are
-* solver noise and count as they are.
-let plate = v(out) - v(xdut.sum)
+* solver noise and count as they are. The including deck names the voltage
+* across C_f as plate and the hold as held.
 meas tran cut2_a find plate at=879n
 meas tran cut2_b find plate at=881n
 meas tran cut2_c find plate at=883n
 meas tran cut2_d find plate at=885n
-meas tran smp2_a find v(hold) at=979n
-meas tran smp2_b find v(hold) at=981n
-meas tran smp2_c find v(hold) at=983n
-meas tran smp2_d find v(hold) at=985n
+meas tran smp2_a find held at=979n
+meas tran smp2_b find held at=981n
+meas tran smp2_c find held at=983n
+meas tran smp2_d find held at=985n
 meas tran cut3_a find plate at=1079n
 meas tran cut3_b find plate at=1081n
 meas tran cut3_c find plate at=1083n
 meas tran cut3_d find plate at=1085n
-meas tran smp3_a find v(hold) at=1179n
-meas tran smp3_b find v(hold) at=1181n
-meas tran smp3_c find v(hold) at=1183n
-meas tran smp3_d find v(hold) at=1185n
+meas tran smp3_a find held at=1179n
+meas tran smp3_b find held at=1181n
+meas tran smp3_c find held at=1183n
+meas tran smp3_d find held at=1185n
 let steps = vector(12)
 let steps[0] = cut2_b - cut2_a
 let steps[1] = cut2_c - cut2_b

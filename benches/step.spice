@@ -35,6 +35,8 @@ meas tran supply_avg avg i(vsupply) from=965.05n to=1165.05n
 let power_mw = -supply_avg*supply_v*1000
 echo "power_mw = $&power_mw"
 
+let plate = v(out) - v(xdut.sum)
+let held = v(hold)
 .include $ROOT/benches/settle.inc
 
 * windows and orderings in frame 3
