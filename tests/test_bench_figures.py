@@ -22,8 +22,11 @@ def test_power_from_the_supply_current():
 
 @pytest.mark.parametrize("low, high, shift", [(1.1761, 1.1758, 0.3), (1.1758, 1.1761, 0.3)])
 def test_residual_shift_is_a_magnitude(low, high, shift):
-    value = evaluate("residual.spice", ["shift_mv"], {"hold_low": low, "hold_high": high}, "shift_mv")
+    names = ["change_mv", "shift_mv"]
+    value = evaluate("residual.spice", names, {"hold_low": low, "hold_high": high}, "shift_mv")
     assert value == pytest.approx(shift, rel=1e-3)
+    change = evaluate("residual.spice", names, {"hold_low": low, "hold_high": high}, "change_mv")
+    assert change == pytest.approx(1000 * (high - low), rel=1e-3)
 
 
 @pytest.mark.parametrize("narrow, wide, percent", [(2.4, 2.5, 4.0), (2.5, 2.4, 100 / 24)])
