@@ -237,8 +237,8 @@ N 1400 -340 1640 -340 {}
 N 1640 -340 1840 -340 {}
 N 1840 -340 2020 -340 {}
 N 2020 -340 2220 -340 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -310 0 0 {name=CC model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
-T {load, 9 pF sets} 1660 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -310 0 0 {name=CC model=cap_mim_m3_1 W=27.4 L=27.4 MF=4 spiceprefix=X}
+T {load, 6 pF in four units, sets} 1660 -260 0 0 0.2 0.2 {}
 T {the output's kT/C} 1660 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1640 -280 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -400 0 0 {name=MSBP L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -379,7 +379,7 @@ N 2900 -150 2900 -130 {}
 N 2900 -130 2900 -110 {}
 C {lab_pin.sym} 2900 -130 0 1 {name=l121 sig_type=std_logic lab=vref_bottom12}
 C {lab_pin.sym} 2900 -50 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 -100 0 0 {name=CR model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 -100 0 0 {name=CR model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 T {vref filter, 5 pF,} 3140 -50 0 0 0.2 0.2 {}
 T {corner near 0.4 MHz} 3140 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3120 -130 0 0 {name=l123 sig_type=std_logic lab=vref}
