@@ -89,3 +89,28 @@ power-up with the pedestal still off, the pad drifted by 0.27 V over the 600 us 
 200 kOhm turned that into 1.3 uA of residual; after a 20 uA frame the next 100 nA step read 1.86 mV. The boost
 amplifier is now DC-coupled and the servo recovers within the calibration; in calhold the residual after the hold
 fell to 0.03 to 0.16 uA at 50 uA, and the step after a 20 uA frame reads 2.15 mV at tt.
+
+## Input noise over the plan's share
+The noise estimate read 16.2 nA at ss_hot. The OTA gave 8.6 nA at tt against the 4.5 nA planned, and the estimator
+weighted the baseline window with the signal window's spectrum. Each window now takes its spectrum in its own
+switch state, the input pair runs at 330 uA with 150/0.25 devices, and the cascode's quiet device sits in weak
+inversion. The estimate, from .noise on the schematics, reads 10.6 nA at tt and 12.3 nA at ss_hot.
+
+## Windows shortened by the input switch's driver
+S_in closed two driver units after win and opened at once, so the windows were 38.9 ns long at ss and 39.7 ns at
+ff, and the gain moved by 2.7% with the corner. Both edges of S_in now pass the same four-inverter chain, with a
+dummy on the other side, and the step bench reads 40.02 to 40.10 ns at every corner.
+
+## Output still settling at the sample
+With 9 pF on the OTA output the loop's time constant reached 4.7 ns at ss_hot, and the output still moved
+0.196 mV in the 2 ns before the sample in the residual bench. The same slow loop lost charge on the input node's
+270 fF during a 20 uA frame, which read 1.83% under linear. With 6 pF the residual bench at ss_hot reads 0.013 mV
+and the history bench 0.79%, and the noise estimate rises from 11.4 to 12.3 nA there.
+
+## Twin channel on the same supply
+The residual and history benches compare the channel with a twin. While both ran from one 0.5 Ohm source, the
+twin's large frame moved the channel's supply, and the memory read as drift. Each channel now has its own supply.
+
+## Hold's droop read at a loose tolerance
+calhold ran at reltol = 1e-3 for the droop that cal_residual judges. At the configuration's 1e-4 the residual
+moved by 0.003 uA at tt, and calhold now runs at the configuration's tolerance.
