@@ -114,3 +114,10 @@ twin's large frame moved the channel's supply, and the memory read as drift. Eac
 ## Hold's droop read at a loose tolerance
 calhold ran at reltol = 1e-3 for the droop that cal_residual judges. At the configuration's 1e-4 the residual
 moved by 0.003 uA at tt, and calhold now runs at the configuration's tolerance.
+
+## Pad still moving after the start-up calibration
+With calibration requested 1 us after the supply ramp, the pad still drifted by 1.5 mV (ss_hot) and 3.05 mV
+(ff_hot) over the three frames that followed it. The cascode's servo was still bringing the quiet gate to its level,
+with a time constant near 0.8 us. Calibration is now requested 4 us after the ramp, the start-up time that the
+datasheet states, and the startup bench reads 0.28 mV at ss_hot and 0.56 mV at ff_hot (runs of that bench alone
+with `rangeflip/sim.py` on the schematics).
