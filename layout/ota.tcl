@@ -10,7 +10,7 @@ snap internal
 # channel next to the row, and nets that use several channels meet on metal3
 # trunks at the left edge.
 
-set pitch 0.9
+set pitch 1.4
 set rail_pitch 1.8
 set vias {}
 
@@ -72,7 +72,13 @@ proc fet {name type w l nf d g s} {
     global x y
     array set model {n nfet_01v8 p pfet_01v8 pl pfet_01v8_lvt}
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::sky130_fd_pr__$model($type) $name w $w l $l nf $nf guard 0
+    set cover [expr {int(ceil(60.0 / ($w - 0.12)))}]
+    if {$cover < 100} {
+        set cover [list viadrn -$cover viasrc +$cover]
+    } else {
+        set cover {}
+    }
+    magic::gencell sky130::sky130_fd_pr__$model($type) $name w $w l $l nf $nf guard 0 {*}$cover
     set fp [expr {$l + 0.29}]
     if {$type eq "n"} {
         set x0 [expr {$x + 0.145}]; set bottom [expr {$y + 0.44}]; set gy [expr {$bottom + $w + 0.275}]
@@ -226,6 +232,10 @@ proc channel {name nets {direction up}} {
     lappend ::taplines [list $name bottom [expr {$ty - 0.9}]]
     foreach net $nets {
         set step [expr {$net in {vdd vss} ? $::rail_pitch : $::pitch}]
+        if {$net eq "-"} {
+            set ty [expr {$ty + $step}]
+            continue
+        }
         set ty [expr {$ty + $step / 2.0}]
         set ::track($name,$net) $ty
         set ::span($name,$net) {}
@@ -256,7 +266,7 @@ proc tracks {} {
         lassign [split $key ,] name net
         set xs $::span($name,$net)
         if {[info exists ::trunk($net)]} { lappend xs $::trunk($net) }
-        if {$net eq "sum"} { lappend xs 0 }
+        if {$net eq "sum"} { lappend xs [expr {$::right + 1.0}] }
         if {[llength $xs] == 0} { continue }
         set width [expr {$net in {vdd vss} ? 1.2 : 0.42}]
         hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}] [expr {[tcl::mathfunc::max {*}$xs] + 0.21}] \
@@ -301,9 +311,9 @@ set pending {}
 # trunk order at the left edge
 set x 1.5
 foreach net {vss vdd} { set trunk($net) $x; set x [expr {$x + 2.4}] }
-foreach net {vref vbn ibias dump_gate dump_shunt tail dump_tail vbp vcp vcn dump_mirror
-             vbp_cascode fold_left fold_right mirror boost dump_left dump_right dump out} {
-    set trunk($net) $x
+foreach net {vref vbn ibias dump_gate dump_shunt dump_tail dump_mirror dump_left dump_right dump
+             tail vbp vcp vcn out boost - mirror - fold_right - fold_left} {
+    if {$net ne "-"} { set trunk($net) $x }
     set x [expr {$x + $pitch}]
 }
 set ring_left [expr {$x + 0.8}]
@@ -368,20 +378,20 @@ channel C1 {vss tail vbn ibias vbp vcp dump_tail vcn_mid vcn dump_mirror dump_ga
 
 # input pair, folding nfets and the output sink
 set x $left
-pair DABBAABBAABBAABBAABBAD 15 0.25
 fet M3    n    7    0.3 4   fold_left    vdd         drain_left
 fet M4    n    7    0.3 4   fold_right   vdd         drain_right
-fet MDA1  n    16   2   1   dump_left    vref        dump_tail
-fet MDA2  n    16   2   1   dump_right   dump        dump_tail
-fet MDI   n    16   1   1   dump_shunt   vbn         vss
 fet MNC1  n    4.5  0.5 2   mirror       vcn         sink_left
 fet MNC2  n    4.5  0.5 2   out          vcn         sink_right
 fet MN1   n    1.4  0.5 1   sink_left    mirror      vss
 fet MN2   n    1.4  0.5 1   sink_right   mirror      vss
 fet MSBN  n    4    0.5 2   out          boost       vss
 fet MSBD  n    2    0.5 1   boost        boost       vss
-channel C2 {sum vss vref tail drain_left drain_right vdd fold_left fold_right dump_left dump_right
-            dump dump_tail dump_shunt vbn sink_left sink_right mirror vcn boost out}
+pair DABBAABBAABBAABBAABBAD 15 0.25
+fet MDA1  n    16   2   1   dump_left    vref        dump_tail
+fet MDA2  n    16   2   1   dump_right   dump        dump_tail
+fet MDI   n    16   1   1   dump_shunt   vbn         vss
+channel C2 {sum vss vref tail drain_left drain_right fold_left - fold_right - mirror - sink_left
+            sink_right vcn boost out dump_left dump_right dump dump_tail dump_shunt vbn vdd}
 set nmos_top [expr {$y - 0.4}]
 
 # pfet region
@@ -389,19 +399,19 @@ set nwell_bottom [expr {$y + 1.0}]
 set y [expr {$nwell_bottom + 2.5}]
 set top $y
 set x $left
-fet MP1   p    5    1   12  fold_left    vbp         vdd
-fet MP2   p    5    1   12  fold_right   vbp         vdd
 fet MCL1  p    10   0.5 4   fold_left    fold_left   vdd
 fet MCL2  p    10   0.5 4   fold_right   fold_right  vdd
 fet MSBP  p    10   0.5 8   out          fold_left   vdd
 fet MSBX  p    10   0.5 4   boost        fold_right  vdd
-fet MPU   p    3    1   1   vcn          vbp         vdd
-fet MPB   p    3    1   1   vbp_cascode  vbp         vdd
-channel C3 {vdd fold_left fold_right vbp boost vcn vbp_cascode out}
-
-set x $left
 fet MC1   pl   7    0.5 4   mirror       vcp         fold_left
 fet MC2   pl   7    0.5 4   out          vcp         fold_right
+fet MP1   p    5    1   12  fold_left    vbp         vdd
+fet MP2   p    5    1   12  fold_right   vbp         vdd
+channel C3 {fold_left - fold_right - mirror - out boost vcp vbp vdd}
+
+set x $left
+fet MPU   p    3    1   1   vcn          vbp         vdd
+fet MPB   p    3    1   1   vbp_cascode  vbp         vdd
 fet MPBC  pl   9    0.75 2  vbp          vcp         vbp_cascode
 fet MPCT  pl   1.8  1   1   vcp_mid      vcp         vdd
 fet MPCD  pl   13   1   1   vcp          vcp         vcp_mid
@@ -411,8 +421,8 @@ fet MDL1  pl   1    8   1   dump_left    dump_left   vdd
 fet MDM1  pl   1    8   1   dump_gate    dump_left   vdd
 fet MDM2  pl   1    8   1   dump_mirror  dump_right  vdd
 fet MDL2  pl   1    8   1   dump_right   dump_right  vdd
-channel C4 {vdd mirror vcp fold_left fold_right vbp vbp_cascode vcp_mid out dump dump_shunt
-            dump_gate dump_left dump_right dump_mirror}
+channel C4 {vbp vcn vcp vbp_cascode vcp_mid dump dump_shunt dump_gate dump_left dump_right
+            dump_mirror vdd}
 set nwell_top [expr {$y + 0.4}]
 
 # load and reference capacitors on top, reached from below
@@ -430,14 +440,13 @@ foreach k {1 2 3 4} { mim CR$k 25 25 vref vss down }
 stubs C6
 
 # tracks, trunks and supply rings
-tracks
-trunks
-
 set right 0
 foreach key [array names span] {
     foreach v $span($key) { set right [expr {max($right, $v)}] }
 }
 set right [expr {$right + 2.0}]
+tracks
+trunks
 ring psd psc $ring_left 0.8 $right $nmos_top
 rect nwell [expr {$ring_left - 0.6}] $nwell_bottom [expr {$right + 0.6}] $nwell_top
 ring nsd nsc $ring_left [expr {$nwell_bottom + 0.6}] $right [expr {$nwell_top - 0.6}]
