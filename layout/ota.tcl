@@ -10,7 +10,7 @@ snap internal
 # channel next to the row, and nets that use several channels meet on metal3
 # trunks at the left edge.
 
-set pitch 1.4
+set pitch 0.9
 set rail_pitch 1.8
 set vias {}
 
@@ -65,9 +65,10 @@ proc bbox {name} {
 
 # transistors
 
-# Single finger geometry of the kit's generator, relative to the cell's lower
-# left corner: strips at 0.145 + k (l + 0.29), diffusion from 0.44 (nfet) or
-# 0.5 (pfet, inside its own 0.18 well margin).
+# Finger geometry of the kit's generator, from the cell's corner: strips at
+# 0.145 + k (l + 0.29) (plus the pfet's 0.18 well margin), gate contacts on
+# top only. Strip metal covers 0.6 um at the strap ends alone, which keeps the
+# drain to source and gate to supply coupling of wide devices low.
 proc fet {name type w l nf d g s} {
     global x y
     array set model {n nfet_01v8 p pfet_01v8 pl pfet_01v8_lvt}
@@ -78,18 +79,14 @@ proc fet {name type w l nf d g s} {
     } else {
         set cover {}
     }
-    magic::gencell sky130::sky130_fd_pr__$model($type) $name w $w l $l nf $nf guard 0 {*}$cover
+    magic::gencell sky130::sky130_fd_pr__$model($type) $name w $w l $l nf $nf guard 0 botc 0 {*}$cover
+    lassign [bbox $name] left - right top
     set fp [expr {$l + 0.29}]
     if {$type eq "n"} {
-        set x0 [expr {$x + 0.145}]; set bottom [expr {$y + 0.44}]; set gy [expr {$bottom + $w + 0.275}]
+        set x0 [expr {$left + 0.145}]; set gy [expr {$top - 0.165}]; set bottom [expr {$gy - 0.275 - $w}]
     } else {
-        set x0 [expr {$x + 0.325}]; set bottom [expr {$y + 0.5}]; set gy [expr {$bottom + $w + 0.32}]
+        set x0 [expr {$left + 0.325}]; set gy [expr {$top - 0.18}]; set bottom [expr {$gy - 0.32 - $w}]
     }
-    set right [lindex [bbox $name] 2]
-    set half [expr {max(0.145, $l / 2.0 - 0.02)}]
-    set g0 [expr {$x0 + 0.145 + $l / 2.0}]
-    set glast [expr {$g0 + ($nf - 1) * $fp}]
-    hwire m1 [expr {$g0 - $half}] [expr {$glast + $half}] [expr {$gy - $w - ($type eq "n" ? 0.55 : 0.64)}] 0.23
 
     # gate strap and escape
     set escape [expr {$right + 0.6}]
@@ -138,7 +135,8 @@ proc pair {order w l} {
     foreach kind [split $order ""] {
         set u [expr {$x + $i * $unit}]
         box [format %.3fum $u] [format %.3fum $y] [format %.3fum $u] [format %.3fum $y]
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 [expr {$kind eq "D" ? "MD$i" : "MI$i"}] w $w l $l nf 1 guard 0
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 [expr {$kind eq "D" ? "MD$i" : "MI$i"}] w $w l $l nf 1 guard 0 \
+            viadrn -11 viasrc +5
         set xd [expr {$u + 0.145}]; set xs [expr {$u + 0.685}]; set xg [expr {$u + 0.415}]
         switch $kind {
             D {
@@ -417,10 +415,10 @@ fet MPCT  pl   1.8  1   1   vcp_mid      vcp         vdd
 fet MPCD  pl   13   1   1   vcp          vcp         vcp_mid
 fet MDS   p    5    0.5 4   dump         dump_shunt  vdd
 fet MDF   pl   15   0.5 10  dump_shunt   dump_gate   dump
-fet MDL1  pl   1    8   1   dump_left    dump_left   vdd
 fet MDM1  pl   1    8   1   dump_gate    dump_left   vdd
-fet MDM2  pl   1    8   1   dump_mirror  dump_right  vdd
+fet MDL1  pl   1    8   1   dump_left    dump_left   vdd
 fet MDL2  pl   1    8   1   dump_right   dump_right  vdd
+fet MDM2  pl   1    8   1   dump_mirror  dump_right  vdd
 channel C4 {vbp vcn vcp vbp_cascode vcp_mid dump dump_shunt dump_gate dump_left dump_right
             dump_mirror vdd}
 set nwell_top [expr {$y + 0.4}]
