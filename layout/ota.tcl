@@ -267,8 +267,8 @@ proc tracks {} {
         if {$net eq "sum"} { lappend xs [expr {$::right + 1.0}] }
         if {[llength $xs] == 0} { continue }
         set width [expr {$net in {vdd vss} ? 1.2 : 0.42}]
-        hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}] [expr {[tcl::mathfunc::max {*}$xs] + 0.21}] \
-            $::track($key) $width
+        set ::track_end($key) [expr {[tcl::mathfunc::min {*}$xs] - 0.8}]
+        hwire m4 $::track_end($key) [expr {[tcl::mathfunc::max {*}$xs] + 0.21}] $::track($key) $width
     }
 }
 
@@ -476,12 +476,12 @@ foreach v $vias {
     rect $cut [expr {$vx - $sx / 2.0}] [expr {$vy - $sy / 2.0}] [expr {$vx + $sx / 2.0}] [expr {$vy + $sy / 2.0}]
 }
 
-# labels on the metal4 tracks
+# labels at the free end of each net's first track
 foreach net {sum out ibias vbn vdd vss dump vref dump_gate dump_shunt dump_left dump_mirror
              tail fold_right mirror sink_right vbp vcp vcn} {
     foreach name [lreverse $channels] {
-        if {[info exists track($name,$net)] && [llength $span($name,$net)]} {
-            set lx [expr {[tcl::mathfunc::min {*}$span($name,$net)]}]
+        if {[info exists track_end($name,$net)]} {
+            set lx [expr {$track_end($name,$net) + 0.2}]
             box [format %.3fum $lx] [format %.3fum $track($name,$net)] [format %.3fum $lx] [format %.3fum $track($name,$net)]
             label $net c metal4
             break
