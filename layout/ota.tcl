@@ -309,8 +309,7 @@ set pending {}
 # trunk order at the left edge
 set x 1.5
 foreach net {vss vdd} { set trunk($net) $x; set x [expr {$x + 2.4}] }
-foreach net {vref vbn ibias dump_gate dump_shunt dump_tail dump_mirror dump_left dump_right dump
-             tail vbp vcp vcn out boost - mirror - fold_right - fold_left} {
+foreach net {vref vbn ibias tail vbp vcp vcn out boost - mirror - fold_right - fold_left} {
     if {$net ne "-"} { set trunk($net) $x }
     set x [expr {$x + $pitch}]
 }
@@ -372,6 +371,7 @@ fet MNCT  n    0.6  1   1   vcn_mid      vcn         vss
 fet MNCD  n    3.6  0.5 1   vcn          vcn         vcn_mid
 fet MDN1  n    0.5  8   1   dump_mirror  dump_mirror vss
 fet MDN2  n    0.5  8   1   dump_gate    dump_mirror vss
+set rows_right $x
 channel C1 {vss tail vbn ibias vbp vcp dump_tail vcn_mid vcn dump_mirror dump_gate}
 
 # input pair, folding nfets and the output sink
@@ -388,6 +388,7 @@ pair DABBAABBAABBAABBAABBAD 15 0.25
 fet MDA1  n    16   2   1   dump_left    vref        dump_tail
 fet MDA2  n    16   2   1   dump_right   dump        dump_tail
 fet MDI   n    16   1   1   dump_shunt   vbn         vss
+set rows_right [expr {max($rows_right, $x)}]
 channel C2 {sum vss vref tail drain_left drain_right fold_left - fold_right - mirror - sink_left
             sink_right vcn boost out dump_left dump_right dump dump_tail dump_shunt vbn vdd}
 set nmos_top [expr {$y - 0.4}]
@@ -405,6 +406,7 @@ fet MC1   pl   7    0.5 4   mirror       vcp         fold_left
 fet MC2   pl   7    0.5 4   out          vcp         fold_right
 fet MP1   p    5    1   12  fold_left    vbp         vdd
 fet MP2   p    5    1   12  fold_right   vbp         vdd
+set rows_right [expr {max($rows_right, $x)}]
 channel C3 {fold_left - fold_right - mirror - out boost vcp vbp vdd}
 
 set x $left
@@ -419,6 +421,7 @@ fet MDM1  pl   1    8   1   dump_gate    dump_left   vdd
 fet MDL1  pl   1    8   1   dump_left    dump_left   vdd
 fet MDL2  pl   1    8   1   dump_right   dump_right  vdd
 fet MDM2  pl   1    8   1   dump_mirror  dump_right  vdd
+set rows_right [expr {max($rows_right, $x)}]
 channel C4 {vbp vcn vcp vbp_cascode vcp_mid dump dump_shunt dump_gate dump_left dump_right
             dump_mirror vdd}
 set nwell_top [expr {$y + 0.4}]
@@ -436,6 +439,14 @@ set y [expr {$y + 2.4}]
 set x $left
 foreach k {1 2 3 4} { mim CR$k 25 25 vref vss down }
 stubs C6
+
+# The dump circuit sits at the right end of the rows, so its nets meet on
+# trunks just right of the transistor rows, clear of the capacitor stubs below.
+set x [expr {$rows_right + 1.5}]
+foreach net {dump_tail dump_mirror dump_left dump_right dump dump_shunt dump_gate} {
+    set trunk($net) $x
+    set x [expr {$x + $pitch}]
+}
 
 # tracks, trunks and supply rings
 set right 0
