@@ -362,13 +362,13 @@ channel C0 {vss vdd vref dump_zero dump_shunt dump_gate vbn}
 # tail and bias row
 set x $left
 #   name  type w    l   nf  drain        gate        source
-fet MT    n    5    1   33  tail         vbn         vss
 fet MB0   n    5    1   1   ibias        ibias       vss
 fet MB1   n    5    1   1   vbp          vbn         vss
 fet MB2   n    5    1   1   vcp          vbn         vss
-fet MDT   n    0.5  1   1   dump_tail    vbn         vss
 fet MNCT  n    0.6  1   1   vcn_mid      vcn         vss
+fet MT    n    5    1   33  tail         vbn         vss
 fet MNCD  n    3.6  0.5 1   vcn          vcn         vcn_mid
+fet MDT   n    0.5  1   1   dump_tail    vbn         vss
 fet MDN1  n    0.5  8   1   dump_mirror  dump_mirror vss
 fet MDN2  n    0.5  8   1   dump_gate    dump_mirror vss
 set rows_right $x
