@@ -1,24 +1,27 @@
-# rangeflip OTA layout (cell ota), drawn with the SKY130 device generators
+# rangeflip OTA (cell ota), drawn with the SKY130 device generators
 
+# Start from an empty cell, because load would read an ota.mag left by a
+# previous run.
 file delete -force ota.mag
 drc off
 load ota
 snap internal
 
-# Devices sit in rows. Every terminal is brought up (or down, for the capacitor
-# rows on top) on a straight metal3 stub to its net's metal4 track in the
-# channel next to the row, and nets that use several channels meet on metal3
-# trunks at the left edge.
-
 set pitch 0.9
 set rail_pitch 1.8
 set vias {}
+set channels {}
+set pending {}
 
 # drawing primitives
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
+}
+
+proc at {x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
 }
 
 proc square {layer x y size} {
@@ -63,8 +66,6 @@ proc bbox {name} {
     return [lmap v $b {magic::i2u $v}]
 }
 
-# transistors
-
 # Finger geometry of the kit's generator, from the cell's corner: strips at
 # 0.145 + k (l + 0.29) (plus the pfet's 0.18 well margin), gate contacts on
 # top only. Strip metal covers 0.6 um at the strap ends alone, which keeps the
@@ -72,7 +73,7 @@ proc bbox {name} {
 proc fet {name type w l nf d g s} {
     global x y
     array set model {n nfet_01v8 p pfet_01v8 pl pfet_01v8_lvt}
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    at $x $y
     set cover [expr {int(ceil(60.0 / ($w - 0.12)))}]
     if {$cover < 100} {
         set cover [list viadrn -$cover viasrc +$cover]
@@ -120,8 +121,10 @@ proc fet {name type w l nf d g s} {
 }
 
 # Input pair as single fingers A (M1) and B (M2) in ABBA order with a shorted
-# dummy at each end. The gates of A are strapped on the top contacts and those
-# of B on the bottom ones, so sum leaves on the side away from the output.
+# dummy at each end. Fingers are used because the generator alternates the gate
+# contacts of multi-finger devices shorter than 0.26 um. The gates of A are
+# strapped on the top contacts and those of B on the bottom ones, so the two
+# straps never cross.
 proc pair {order w l} {
     global x y
     set unit 1.2
@@ -134,7 +137,7 @@ proc pair {order w l} {
     set i 0
     foreach kind [split $order ""] {
         set u [expr {$x + $i * $unit}]
-        box [format %.3fum $u] [format %.3fum $y] [format %.3fum $u] [format %.3fum $y]
+        at $u $y
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 [expr {$kind eq "D" ? "MD$i" : "MI$i"}] w $w l $l nf 1 guard 0 \
             viadrn -11 viasrc +5
         set xd [expr {$u + 0.145}]; set xs [expr {$u + 0.685}]; set xg [expr {$u + 0.415}]
@@ -171,11 +174,11 @@ proc pair {order w l} {
     set ::top [expr {max($::top, $y + $w + 0.88)}]
 }
 
-# resistors and capacitors
-
+# The generator's width limit is raised to draw the 1 um divider units, which
+# extract as the generic res_high_po the schematic uses.
 proc resistor {name w l {top ""} {bottom ""}} {
     global x y
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    at $x $y
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $l wmax $w guard 0
     set b [bbox $name]
     set cx [expr {$x + $w / 2.0}]
@@ -200,7 +203,7 @@ proc resistor {name w l {top ""} {bottom ""}} {
 # past the metal3 plate edge, up for the lower rows and down for the top rows.
 proc mim {name w l top bottom side} {
     global x y
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    at $x $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
     lassign [bbox $name] x1 y1 x2 y2
     set xt [expr {$x1 + 0.4 + $w / 2.0}]
@@ -221,8 +224,9 @@ proc mim {name w l top bottom side} {
     set ::top [expr {max($::top, $y2)}]
 }
 
-# channels, stubs, tracks and trunks
-
+# Every terminal is brought up (or down, for the capacitor rows on top) on a
+# straight metal3 stub to its net's metal4 track in the channel next to its
+# row. Nets that use several channels meet on metal3 trunks at the edges.
 proc channel {name nets {direction up}} {
     global y
     set ::channels [linsert $::channels 0 $name]
@@ -286,7 +290,7 @@ proc trunks {} {
     }
 }
 
-# substrate and well taps: diffusion, local interconnect and metal1 along a line
+# taps and rings
 proc tap {diff cont a b c d} {
     rect $diff [expr {$a - 0.3}] [expr {$b - 0.3}] [expr {$c + 0.3}] [expr {$d + 0.3}]
     rect $cont [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
@@ -303,10 +307,7 @@ proc ring {diff cont x1 y1 x2 y2} {
     tap $diff $cont $x2 $y1 $x2 $y2
 }
 
-set channels {}
-set pending {}
-
-# trunk order at the left edge
+# left trunks
 set x 1.5
 foreach net {vss vdd} { set trunk($net) $x; set x [expr {$x + 2.4}] }
 foreach net {vref vbn ibias tail vbp vcp vcn out boost - mirror - fold_right - fold_left} {
@@ -316,11 +317,11 @@ foreach net {vref vbn ibias tail vbp vcp vcn out boost - mirror - fold_right - f
 set ring_left [expr {$x + 0.8}]
 set left [expr {$ring_left + 2.0}]
 
-# bias resistor, horizontal along the bottom
+# bias resistor
 set y 2.0
 set top 0
 set x [expr {$left + 2.0}]
-box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+at $x $y
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRB w 0.35 l 100 guard 0
 select cell XRB
 clockwise 90
@@ -332,7 +333,7 @@ pin ibias [expr {[lindex $rb 2] - 1.08}] [expr {$y + 0.175}] m2
 set top [lindex $rb 3]
 channel CR {vbn ibias}
 
-# divider string, zero resistor and the small capacitors
+# divider and small capacitors
 set x $left
 for {set k 1} {$k <= 20} {incr k} {
     resistor XRD$k 1 55
@@ -344,7 +345,7 @@ mim CB 30 30 vbn vss up
 mim CDG 25 25 dump_gate vss up
 mim CDX 15 15 dump_zero vdd up
 
-# divider straps, alternately at the top and bottom heads
+# divider straps
 for {set k 1} {$k < 20} {incr k} {
     lassign $head(XRD$k) xa ya1 ya2
     lassign $head(XRD[expr {$k + 1}]) xb
@@ -374,7 +375,7 @@ fet MDN2  n    0.5  8   1   dump_gate    dump_mirror vss
 set rows_right $x
 channel C1 {vss tail vbn ibias vbp vcp dump_tail vcn_mid vcn dump_mirror dump_gate}
 
-# input pair, folding nfets and the output sink
+# input pair and folding nfets
 set x $left
 fet M3    n    7    0.3 4   fold_left    vdd         drain_left
 fet M4    n    7    0.3 4   fold_right   vdd         drain_right
@@ -393,7 +394,7 @@ channel C2 {sum vss vref tail drain_left drain_right fold_left - fold_right - mi
             sink_right vcn boost out dump_left dump_right dump dump_tail dump_shunt vbn vdd}
 set nmos_top [expr {$y - 0.4}]
 
-# pfet region
+# pfet rows
 set nwell_bottom [expr {$y + 1.0}]
 set y [expr {$nwell_bottom + 2.5}]
 set top $y
@@ -426,7 +427,7 @@ channel C4 {vbp vcn vcp vbp_cascode vcp_mid dump dump_shunt dump_gate dump_left 
             dump_mirror vdd}
 set nwell_top [expr {$y + 0.4}]
 
-# load and reference capacitors on top, reached from below
+# load and reference capacitors
 set y [expr {$y + 1.0}]
 channel C5 {vss out} down
 set y [expr {$y + 2.4}]
@@ -441,14 +442,14 @@ foreach k {1 2 3 4} { mim CR$k 25 25 vref vss down }
 stubs C6
 
 # The dump circuit sits at the right end of the rows, so its nets meet on
-# trunks just right of the transistor rows, clear of the capacitor stubs below.
+# trunks just right of the transistor rows.
 set x [expr {$rows_right + 1.5}]
 foreach net {dump_tail dump_mirror dump_left dump_right dump dump_shunt dump_gate} {
     set trunk($net) $x
     set x [expr {$x + $pitch}]
 }
 
-# tracks, trunks and supply rings
+# tracks, trunks and rings
 set right 0
 foreach key [array names span] {
     foreach v $span($key) { set right [expr {max($right, $v)}] }
@@ -472,7 +473,7 @@ foreach line $taplines {
     }
 }
 
-# ring ties where the rail tracks cross the left side
+# ring ties
 foreach {names net} {{C0 C1 C2} vss {C3 C4} vdd} {
     foreach name $names {
         set ty $track($name,$net)
@@ -487,13 +488,13 @@ foreach v $vias {
     rect $cut [expr {$vx - $sx / 2.0}] [expr {$vy - $sy / 2.0}] [expr {$vx + $sx / 2.0}] [expr {$vy + $sy / 2.0}]
 }
 
-# labels at the free end of each net's first track
+# port and probe labels
 foreach net {sum out ibias vbn vdd vss dump vref dump_gate dump_shunt dump_left dump_mirror
              tail fold_right mirror sink_right vbp vcp vcn} {
     foreach name [lreverse $channels] {
         if {[info exists track_end($name,$net)]} {
             set lx [expr {$track_end($name,$net) + 0.2}]
-            box [format %.3fum $lx] [format %.3fum $track($name,$net)] [format %.3fum $lx] [format %.3fum $track($name,$net)]
+            at $lx $track($name,$net)
             label $net c metal4
             break
         }
