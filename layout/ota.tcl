@@ -117,7 +117,7 @@ proc fet {name type w l nf d g s} {
         pin $s [expr {$x0 + $k * $fp}] $ys m2
     }
     set x [expr {$escape + 0.9}]
-    set ::top [expr {max($::top, [lindex [bbox $name] 3])}]
+    set ::top [expr {max($::top, $top)}]
 }
 
 # Input pair as single fingers A (M1) and B (M2) in ABBA order with a shorted
@@ -156,20 +156,20 @@ proc pair {order w l} {
                 rect m1 [expr {$xg - 0.145}] [expr {$yt - 0.115}] [expr {$xg + 0.145}] [expr {$yt + 0.245}]
             }
         }
-        set ::unit($i) $u
+        set ux($i) $u
         incr i
     }
-    set first [expr {$::unit(1) - 0.035}]; set last [expr {$::unit([expr {$i - 2}]) + 0.865}]
+    set first [expr {$ux(1) - 0.035}]; set last [expr {$ux([expr {$i - 2}]) + 0.865}]
     hwire m2 $first $last $ys 0.36
     hwire m2 $first $last $yda 0.36
     hwire m2 $first $last $ydb 0.36
     hwire m2 [lindex $xa 0] [lindex $xa end] $yt 0.36
     hwire m2 [lindex $xb 0] [lindex $xb end] $yb 0.36
-    pin vref [expr {$::unit(1) + 0.415}] $yt m2
-    pin drain_left [expr {$::unit(4) + 0.145}] $yda m2
-    pin tail [expr {$::unit(5) + 0.685}] $ys m2
-    pin drain_right [expr {$::unit(7) + 0.145}] $ydb m2
-    pin sum [expr {$::unit(10) + 0.415}] $yb m2
+    pin vref [expr {$ux(1) + 0.415}] $yt m2
+    pin drain_left [expr {$ux(4) + 0.145}] $yda m2
+    pin tail [expr {$ux(5) + 0.685}] $ys m2
+    pin drain_right [expr {$ux(7) + 0.145}] $ydb m2
+    pin sum [expr {$ux(10) + 0.415}] $yb m2
     set x [expr {$x + $i * $unit + 1.0}]
     set ::top [expr {max($::top, $y + $w + 0.88)}]
 }
