@@ -310,7 +310,7 @@ proc ring {diff cont x1 y1 x2 y2} {
 # left trunks
 set x 1.5
 foreach net {vss vdd} { set trunk($net) $x; set x [expr {$x + 2.4}] }
-foreach net {vref vbn ibias tail vbp vcp vcn out boost - mirror - fold_right - fold_left} {
+foreach net {vref vbn ibias tail vbp vcp vcn out boost - fold_left - fold_right - mirror} {
     if {$net ne "-"} { set trunk($net) $x }
     set x [expr {$x + $pitch}]
 }
@@ -390,7 +390,7 @@ fet MDA1  n    16   2   1   dump_left    vref        dump_tail
 fet MDA2  n    16   2   1   dump_right   dump        dump_tail
 fet MDI   n    16   1   1   dump_shunt   vbn         vss
 set rows_right [expr {max($rows_right, $x)}]
-channel C2 {sum vss vref tail drain_left drain_right fold_left - fold_right - mirror - sink_left
+channel C2 {mirror - fold_right - fold_left - sum vss vref tail drain_left drain_right sink_left
             sink_right vcn boost out dump_left dump_right dump dump_tail dump_shunt vbn vdd}
 set nmos_top [expr {$y - 0.4}]
 
@@ -399,16 +399,16 @@ set nwell_bottom [expr {$y + 1.0}]
 set y [expr {$nwell_bottom + 2.5}]
 set top $y
 set x $left
+fet MC1   pl   7    0.5 4   mirror       vcp         fold_left
+fet MC2   pl   7    0.5 4   out          vcp         fold_right
 fet MCL1  p    10   0.5 4   fold_left    fold_left   vdd
 fet MCL2  p    10   0.5 4   fold_right   fold_right  vdd
 fet MSBP  p    10   0.5 8   out          fold_left   vdd
 fet MSBX  p    10   0.5 4   boost        fold_right  vdd
-fet MC1   pl   7    0.5 4   mirror       vcp         fold_left
-fet MC2   pl   7    0.5 4   out          vcp         fold_right
 fet MP1   p    5    1   12  fold_left    vbp         vdd
 fet MP2   p    5    1   12  fold_right   vbp         vdd
 set rows_right [expr {max($rows_right, $x)}]
-channel C3 {fold_left - fold_right - mirror - out boost vcp vbp vdd}
+channel C3 {mirror - fold_right - fold_left - out boost vcp vbp vdd}
 
 set x $left
 fet MPU   p    3    1   1   vcn          vbp         vdd
