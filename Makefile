@@ -4,6 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := cascode pedestal ota flip_network inverting_stage
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
@@ -19,9 +20,9 @@ CSTRAY ?= 5p
 SAMPLES ?= 30
 
 .PHONY: all netlists sequencer check-corner typ step cal hold mc test seq seq-bench signoff clean
-.PHONY: core model datasheet linearity layout crossed
+.PHONY: core model datasheet linearity layout layout-pictures crossed
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -94,6 +95,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
+
+# Pictures of the drawn blocks for the datasheet (committed, made here)
+layout-pictures: $(patsubst layout/%.tcl,doc/%_layout.png,$(wildcard layout/*.tcl))
+
+doc/%_layout.png: build/layout/%.gds
+	$(PYTHON_EXE) rangeflip/layout_png.py $< $@ --width 700
 
 # Each block's shortest bench at the crossed corners, into doc/crossed_corners.md (outside CI)
 crossed: all

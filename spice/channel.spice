@@ -7,7 +7,7 @@ xota sum out ibias vbn vdd vss dump ota
 xflip iin sum out dump hold g0 g1 g2 g3 cal win rst_b p1_b p2_b p3 p4 smp vdd vss flip_network
 xinverting out vtrim cal vdd vss inverting_stage
 
-* estimated wire loads until the blocks are drawn
+* estimated loads of the wires between blocks
 cwire_sum sum vss 30f
 cwire_out out vss 50f
 cwire_dump dump vss 20f

@@ -162,3 +162,20 @@ def test_settle_without_a_sample_fails():
     del inputs["smp2_b"]
     with pytest.raises(AssertionError):
         evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv")
+
+
+@pytest.mark.parametrize("planted, doubled, ratio", [(1.1805, 1.1795, 1.0), (1.1802, 1.1796, 4 / 2)])
+def test_cadd_cancellation_ratio(planted, doubled, ratio):
+    # built at 1.1800 V: a planted stray lifts the output, a second C_add lowers it
+    names = ["planted_mv", "doubled_mv", "cancel_ratio"]
+    inputs = {"hold_built": 1.1800, "hold_planted": planted, "hold_doubled": doubled}
+    assert evaluate("plate_stray.spice", names, inputs, "cancel_ratio") == pytest.approx(ratio, rel=1e-3)
+    # a second C_add that lifts the output as the stray does reads negative
+    inputs["hold_doubled"] = 2 * 1.1800 - doubled
+    assert evaluate("plate_stray.spice", names, inputs, "cancel_ratio") == pytest.approx(-ratio, rel=1e-3)
+
+
+def test_cadd_cancellation_without_the_built_channel_fails():
+    names = ["planted_mv", "doubled_mv", "cancel_ratio"]
+    with pytest.raises(AssertionError):
+        evaluate("plate_stray.spice", names, {"hold_planted": 1.1805, "hold_doubled": 1.1795}, "cancel_ratio")
