@@ -5,8 +5,10 @@
 * drift (leakage into the summing node) is taken apart first, from the change
 * between steps, and printed on its own. A change that reverses counts in full,
 * and one that still does not shrink counts as 1 V. Changes under 0.1 uV are
-* solver noise and count as they are. The including deck names the voltage
-* across C_f as plate and the hold as held.
+* solver noise and count as they are. So do changes under 5 uV that reverse,
+* which are the clock's edges every 5 ns coupling into the hold, while a slow
+* tail of that size keeps its sign and is still judged. The including deck
+* names the voltage across C_f as plate and the hold as held.
 meas tran cut2_a find plate at=879n
 meas tran cut2_b find plate at=881n
 meas tran cut2_c find plate at=883n
@@ -55,7 +57,9 @@ let third[3] = steps[11]
 * one exponential from the last two steps
 let ratio = third/(second + 1e-15)
 let tail = (ratio gt 0)*(ratio lt 0.9)
-let quiet = abs(third) lt 1e-7
+let reverses = ((first*second) lt 0) + ((second*third) lt 0) - ((first*second) lt 0)*((second*third) lt 0)
+let wiggle = (abs(third) lt 5e-6)*reverses
+let quiet = (abs(third) lt 1e-7) + wiggle - (abs(third) lt 1e-7)*wiggle
 let direct = tail + quiet - tail*quiet
 let left_direct = tail*abs(third)*ratio/(1 - tail*ratio) + (1 - tail)*abs(third)
 

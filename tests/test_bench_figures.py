@@ -103,7 +103,8 @@ def test_cascode_supply_current():
     assert value == pytest.approx(16.5, rel=1e-9)
 
 
-SETTLE_NAMES = ["steps", "first", "second", "third", "ratio", "tail", "quiet", "direct", "left_direct",
+SETTLE_NAMES = ["steps", "first", "second", "third", "ratio", "tail", "reverses", "wiggle", "quiet", "direct",
+                "left_direct",
                 "first_change", "last_change", "change_ratio", "change_tail", "change_quiet", "left_drift",
                 "settle_left", "settle_mv", "drift_uv_per_ns"]
 
@@ -179,3 +180,23 @@ def test_cadd_cancellation_without_the_built_channel_fails():
     names = ["planted_mv", "doubled_mv", "cancel_ratio"]
     with pytest.raises(AssertionError):
         evaluate("plate_stray.spice", names, {"hold_planted": 1.1805, "hold_doubled": 1.1795}, "cancel_ratio")
+
+
+@pytest.mark.parametrize("scale, settled", [(1e-6, True), (1e-5, False)])
+def test_settle_takes_a_small_reversing_change_as_it_is(scale, settled):
+    # the hold moves +1, -1 and -3 units between four points at one instant, as a clock edge makes it
+    inputs = settle_inputs([(1.1, 1e-7, 2e-9)] * 4)
+    for suffix, offset in zip("abcd", (0, 1, 0, -3)):
+        inputs[f"smp3_{suffix}"] = 1.2 + offset * scale
+    value = evaluate("settle.inc", SETTLE_NAMES, inputs, "settle_mv")
+    if settled:
+        assert value == pytest.approx(0.003, rel=1e-3)
+    else:
+        assert value >= 1000
+
+
+def test_settle_takes_a_slow_tail_under_the_wiggle_size_as_drift():
+    # a 100 ns tail whose last step is 4.2 uV keeps its sign, so it is printed as drift, not taken as a wiggle
+    inputs = settle_inputs([(1.1, 1e-7, 2e-9)] * 3 + [(1.1, 2.1e-4, 100e-9)])
+    value = evaluate("settle.inc", SETTLE_NAMES, inputs, "drift_uv_per_ns")
+    assert value == pytest.approx(2.12, rel=1e-2)
