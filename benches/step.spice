@@ -10,22 +10,26 @@ rangeflip step: 100 nA step at the start of the flattop, gain 1
 
 .include $ROOT/benches/trim.inc
 
-* Frame 1 (edge 0 at 565 ns) settles the channel after calibration, frame 2
-* (765 ns) carries no step, and frame 3 (965 ns) takes the step at the start of
-* its flattop, edge 10 at 1065 ns.
+* Frames 1 and 2 (edge 0 at 565 and 765 ns) settle the channel after
+* calibration, and frame 3 (965 ns) takes the step at the start of its flattop,
+* edge 10 at 1065 ns. A twin with the same history and no step gives the
+* plain output of the same frame, since the short calibration can leave the
+* cascode's servo still moving the pad from frame to frame at a 5 uA pedestal.
 istep sensor_supply pad pwl(0 0 1065.5n 0 1066.5n {istep})
+.include $ROOT/benches/twin.inc
+isteady_twin sensor_twin pad_twin {isteady}
 
 .control
 set num_threads=1
-save v(vdd_src) v(hold) v(out) v(pad) v(xdut.sum) i(vsupply) i(vsensor) i(vpedgnd)
+save v(vdd_src) v(hold) v(hold_twin) v(out) v(pad) v(xdut.sum) i(vsupply) i(vsensor) i(vpedgnd)
 + v(xdut.xflip.sin_n) v(xdut.xflip.sd) v(xdut.xflip.rst_n) v(xdut.xflip.dsn)
 + v(xdut.xflip.a1n0) v(xdut.xflip.a2n0) v(xdut.xflip.a3n0)
 tran 0.1n 1192n
 meas tran supply_v find v(vdd_src) at=1n
 let half = supply_v/2
 
-* held results: frame 2 from 985 ns, frame 3 from 1185 ns
-meas tran hold_plain find v(hold) at=991n
+* frame 3 held from 1185 ns, with and without the step
+meas tran hold_plain find v(hold_twin) at=1191n
 meas tran hold_step find v(hold) at=1191n
 let step_mv = (hold_plain - hold_step)*1000
 echo "step_mv = $&step_mv"

@@ -63,8 +63,11 @@ make typ test
 `make typ` draws one frame at the typical corner to `build/typ/frame.png`. The test command, which CI runs, is:
 
 ```
-python3 -m pytest -q tests && signoff run signoff/rangeflip.toml
+python3 -m pytest -q tests && for config in signoff/rangeflip.toml signoff/ota.toml signoff/flip_network.toml; do signoff run $config; done
 ```
+
+`signoff/ota.toml` and `signoff/flip_network.toml` judge the drawn blocks alone: DRC, LVS, extraction and the
+block's own row on its extracted netlist.
 
 | target | what it runs |
 |---|---|
@@ -76,13 +79,17 @@ python3 -m pytest -q tests && signoff run signoff/rangeflip.toml
 | `make test` | pytest |
 | `make seq`, `make seq-bench` | the sequencer's tests and its Icarus bench |
 | `make signoff` | the whole sign-off |
+| `make layout` | the drawn blocks' GDS and .mag from their Magic scripts, into `build/layout` |
+| `make layout-pictures` | the layout pictures in `doc/`, from that GDS with KLayout's Python module |
+| `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.md` (outside CI) |
 
 A bad argument (an unknown corner, a current or temperature outside the specification) stops the target with a
 message naming what is allowed, before anything is written. `make core`, `make model`, `make datasheet` and
 `make linearity` are not built yet and say so.
 
-Tools: ngspice 45 with Icarus co-simulation, xschem, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, Python 3
-with numpy, scipy, pytest and matplotlib.
+Tools: ngspice 45 with Icarus co-simulation, xschem, Magic, Icarus Verilog, the SKY130 kit under `PDK_ROOT`,
+Python 3 with numpy, scipy, pytest and matplotlib, and KLayout's Python module (`$PYTHON_EXE`) for the layout
+pictures.
 
 ## Layout of the repository
 
@@ -90,6 +97,7 @@ with numpy, scipy, pytest and matplotlib.
 |---|---|
 | `xschem/` | the five leaf cells and their symbols; each schematic is the source of its cell |
 | `spice/` | the channel that wires them, and the sequencer's co-simulation wrapper |
+| `layout/` | one Magic Tcl script for each drawn block |
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks, one per figure group |
 | `rangeflip/` | the noise estimator and the helpers behind the make targets |
