@@ -13,8 +13,8 @@ rangeflip step: 100 nA step at the start of the flattop, gain 1
 * Frames 1 and 2 (edge 0 at 565 and 765 ns) settle the channel after
 * calibration, and frame 3 (965 ns) takes the step at the start of its flattop,
 * edge 10 at 1065 ns. A twin with the same history and no step gives the
-* plain output of the same frame, since the short calibration can leave the
-* cascode's servo still moving the pad from frame to frame at a 5 uA pedestal.
+* plain output of the same frame, since after the short calibration the
+* channel can still drift from frame to frame at a 5 uA pedestal.
 istep sensor_supply pad pwl(0 0 1065.5n 0 1066.5n {istep})
 .include $ROOT/benches/twin.inc
 isteady_twin sensor_twin pad_twin {isteady}

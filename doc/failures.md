@@ -125,7 +125,7 @@ with `rangeflip/sim.py` on the schematics).
 ## Step read across frames with the pad still moving
 With the 6 pF OTA load the step output read 3.011 mV at ff_hot with a 5 uA pedestal, just over its limit, and
 2.89 mV with 50 uA. The step bench took the step as the difference between frames 2 and 3 of one channel, and with
-no step at all it read 0.101 mV there: the short calibration leaves 1.1 uA of residual at 5 uA at ff_hot, and the
-cascode's servo is still moving the pad from frame to frame. The step is now read against a twin with the same
+no step at all it read 0.101 mV there. The short calibration leaves 1.1 uA of residual at 5 uA at ff_hot, and the
+channel has not settled from that correction by frame 2. The step is now read against a twin with the same
 history and no step, in the same frame, and reads 2.887 mV there (the step bench alone, run with
 `rangeflip/sim.py` on the schematics).
