@@ -213,6 +213,6 @@ CI at every corner unless the row says otherwise.
    * - 28
      - No planted layout fault showed that drc and lvs can fail.
      - could pass falsely
-     - ``fault_layout`` patches a copy of the flip network's script so that one slice's top plate is wired to
-       the wrong plate.
-     - ``signoff run signoff/flip_network.toml`` applies the patch and expects lvs to fail.
+     - ``fault_layout`` patches a copy of the OTA's script so that the input pair's end dummies lose the strap
+       that shorts them.
+     - ``signoff run signoff/ota.toml`` applies the patch, rebuilds the layout and expects lvs to fail.
