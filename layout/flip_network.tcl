@@ -1,0 +1,618 @@
+# Flip network of the rangeflip readout channel
+
+drc off
+cellname rename (UNNAMED) flip_network
+load flip_network
+
+# Magic's internal unit in microns
+box 0 0 1um 1um
+set unit [expr {1.0 / [lindex [box values] 2]}]
+
+proc grid {v} { expr {round($v / 0.005) * 0.005} }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias with their metal pads
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.185
+    square metal3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.2
+    square metal4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Device table by row: name, model, finger width, length, fingers, drain, gate, source, body.
+# Row 0 holds the switches next to the capacitors, the rows above hold the drivers by phase.
+set rows {
+    0 {
+        {MSIN      pfet_01v8_lvt  5 0.35 2 iin sin_n sum sum}
+        {MSDUMP    pfet_01v8_lvt  4 0.35 2 iin sd_n dump dump}
+        {MSIND     pfet_01v8_lvt  5 0.35 1 sum sin_p sum sum}
+        {MSRST     pfet_01v8_lvt  12 0.35 1 out rst_n sum sum}
+        {MSADDA    pfet_01v8_lvt  1 0.35 1 ca d2n sum sum}
+        {MSADDBN   nfet_01v8_lvt  0.42 0.15 1 cb d2 out vss}
+        {MSADDBP   pfet_01v8_lvt  0.84 0.35 1 cb d2n out vdd}
+        {MS1_0     pfet_01v8_lvt  5.5 0.35 4 pa0 a1n0 sum sum}
+        {MS3_0     pfet_01v8_lvt  5.5 0.35 4 pb0 a3n0 sum sum}
+        {MS4N_0    nfet_01v8_lvt  3 0.15 4 pa0 a40 out vss}
+        {MS4P_0    pfet_01v8_lvt  4 0.35 4 pa0 a4n0 out vdd}
+        {MS2N_0    nfet_01v8_lvt  3 0.15 4 pb0 a20 out vss}
+        {MS2P_0    pfet_01v8_lvt  4 0.35 4 pb0 a2n0 out vdd}
+        {MS1_1     pfet_01v8_lvt  5.5 0.35 4 pa1 a1n1 sum sum}
+        {MS3_1     pfet_01v8_lvt  5.5 0.35 4 pb1 a3n1 sum sum}
+        {MS4N_1    nfet_01v8_lvt  3 0.15 4 pa1 a41 out vss}
+        {MS4P_1    pfet_01v8_lvt  4 0.35 4 pa1 a4n1 out vdd}
+        {MS2N_1    nfet_01v8_lvt  3 0.15 4 pb1 a21 out vss}
+        {MS2P_1    pfet_01v8_lvt  4 0.35 4 pb1 a2n1 out vdd}
+        {MS1_2     pfet_01v8_lvt  5.5 0.35 4 pa2 a1n2 sum sum}
+        {MS3_2     pfet_01v8_lvt  5.5 0.35 4 pb2 a3n2 sum sum}
+        {MS4N_2    nfet_01v8_lvt  3 0.15 4 pa2 a42 out vss}
+        {MS4P_2    pfet_01v8_lvt  4 0.35 4 pa2 a4n2 out vdd}
+        {MS2N_2    nfet_01v8_lvt  3 0.15 4 pb2 a22 out vss}
+        {MS2P_2    pfet_01v8_lvt  4 0.35 4 pb2 a2n2 out vdd}
+        {MS1_3     pfet_01v8_lvt  5.5 0.35 4 pa3 a1n3 sum sum}
+        {MS3_3     pfet_01v8_lvt  5.5 0.35 4 pb3 a3n3 sum sum}
+        {MS4N_3    nfet_01v8_lvt  3 0.15 4 pa3 a43 out vss}
+        {MS4P_3    pfet_01v8_lvt  4 0.35 4 pa3 a4n3 out vdd}
+        {MS2N_3    nfet_01v8_lvt  3 0.15 4 pb3 a23 out vss}
+        {MS2P_3    pfet_01v8_lvt  4 0.35 4 pb3 a2n3 out vdd}
+        {MSSMPN    nfet_01v8_lvt  4 0.15 4 out ds hold vss}
+        {MSSMPP    pfet_01v8_lvt  5 0.35 4 out dsn hold vdd}
+    }
+    1 {
+        {MW1P      pfet_01v8      0.84 0.15 1 win_1 win vdd vdd}
+        {MW1N      nfet_01v8      0.42 0.15 1 win_1 win vss vss}
+        {MW2P      pfet_01v8      0.84 0.15 1 win_2 win_1 vdd vdd}
+        {MW2N      nfet_01v8      0.42 0.15 1 win_2 win_1 vss vss}
+        {MW3P      pfet_01v8      0.84 0.15 1 win_3 win_2 vdd vdd}
+        {MW3N      nfet_01v8      0.42 0.15 1 win_3 win_2 vss vss}
+        {MW4P      pfet_01v8      0.84 0.15 1 win_4 win_3 vdd vdd}
+        {MW4N      nfet_01v8      0.42 0.15 1 win_4 win_3 vss vss}
+        {MINP      pfet_01v8      2 0.15 1 sin_n win_4 vdd vdd}
+        {MINN      nfet_01v8      1 0.15 1 sin_n win_4 vss vss}
+        {MINPP     pfet_01v8      2 0.15 1 sin_p sin_n vdd vdd}
+        {MINPN     nfet_01v8      1 0.15 1 sin_p sin_n vss vss}
+        {MW5P      pfet_01v8      0.84 0.15 1 win_5 win_4 vdd vdd}
+        {MW5N      nfet_01v8      0.42 0.15 1 win_5 win_4 vss vss}
+        {MW6P      pfet_01v8      0.84 0.15 1 win_6 win_5 vdd vdd}
+        {MW6N      nfet_01v8      0.42 0.15 1 win_6 win_5 vss vss}
+        {MSDPA     pfet_01v8      1.68 0.15 1 sd_x win_2 vdd vdd}
+        {MSDPB     pfet_01v8      1.68 0.15 1 sd win_6 sd_x vdd}
+        {MSDNA     nfet_01v8      0.42 0.15 1 sd win_2 vss vss}
+        {MSDNB     nfet_01v8      0.42 0.15 1 sd win_6 vss vss}
+        {MSDNP     pfet_01v8      2 0.15 1 sd_n sd vdd vdd}
+        {MSDNN     nfet_01v8      1 0.15 1 sd_n sd vss vss}
+        {MWBP      pfet_01v8      0.84 0.15 1 win_b win vdd vdd}
+        {MWBN      nfet_01v8      0.42 0.15 1 win_b win vss vss}
+        {MUSMPAP   pfet_01v8      0.84 0.15 1 smp_d1_m smp vdd vdd}
+        {MUSMPAN   nfet_01v8      0.42 0.15 1 smp_d1_m smp vss vss}
+        {MUSMPBP   pfet_01v8      0.84 0.15 1 smp_d1 smp_d1_m vdd vdd}
+        {MUSMPBN   nfet_01v8      0.42 0.15 1 smp_d1 smp_d1_m vss vss}
+        {MDSNPA    pfet_01v8      2 0.15 1 dsn smp vdd vdd}
+        {MDSNPB    pfet_01v8      2 0.15 1 dsn smp_d1 vdd vdd}
+        {MDSNNA    nfet_01v8      2 0.15 1 dsn smp dsn_x vss}
+        {MDSNNB    nfet_01v8      2 0.15 1 dsn_x smp_d1 vss vss}
+        {MDSP      pfet_01v8      2 0.15 1 ds dsn vdd vdd}
+        {MDSN      nfet_01v8      1 0.15 1 ds dsn vss vss}
+    }
+    2 {
+        {MRSTP     pfet_01v8      0.84 0.15 1 rst rst_b vdd vdd}
+        {MRSTN     nfet_01v8      0.42 0.15 1 rst rst_b vss vss}
+        {MUR1AP    pfet_01v8      0.84 0.15 1 rst_d1_m rst vdd vdd}
+        {MUR1AN    nfet_01v8      0.42 0.15 1 rst_d1_m rst vss vss}
+        {MUR1BP    pfet_01v8      0.84 0.15 1 rst_d1 rst_d1_m vdd vdd}
+        {MUR1BN    nfet_01v8      0.42 0.15 1 rst_d1 rst_d1_m vss vss}
+        {MUR2AP    pfet_01v8      0.84 0.15 1 rst_d2_m rst_d1 vdd vdd}
+        {MUR2AN    nfet_01v8      0.42 0.15 1 rst_d2_m rst_d1 vss vss}
+        {MUR2BP    pfet_01v8      0.84 0.15 1 rst_d2 rst_d2_m vdd vdd}
+        {MUR2BN    nfet_01v8      0.42 0.15 1 rst_d2 rst_d2_m vss vss}
+        {MRSTNPA   pfet_01v8      0.84 0.15 1 rst_n rst vdd vdd}
+        {MRSTNPB   pfet_01v8      0.84 0.15 1 rst_n rst_d2 vdd vdd}
+        {MRSTNNA   nfet_01v8      0.84 0.15 1 rst_n rst rst_n_x vss}
+        {MRSTNNB   nfet_01v8      0.84 0.15 1 rst_n_x rst_d2 vss vss}
+        {MP1P      pfet_01v8      0.84 0.15 1 p1 p1_b vdd vdd}
+        {MP1N      nfet_01v8      0.42 0.15 1 p1 p1_b vss vss}
+        {MUP1AP    pfet_01v8      0.84 0.15 1 d1_m p1 vdd vdd}
+        {MUP1AN    nfet_01v8      0.42 0.15 1 d1_m p1 vss vss}
+        {MUP1BP    pfet_01v8      0.84 0.15 1 d1 d1_m vdd vdd}
+        {MUP1BN    nfet_01v8      0.42 0.15 1 d1 d1_m vss vss}
+        {MA1_0PA   pfet_01v8      2 0.15 1 a1n0 d1 vdd vdd}
+        {MA1_0PB   pfet_01v8      2 0.15 1 a1n0 en0 vdd vdd}
+        {MA1_0NA   nfet_01v8      2 0.15 1 a1n0 d1 a1n0_x vss}
+        {MA1_0NB   nfet_01v8      2 0.15 1 a1n0_x en0 vss vss}
+        {MA1_1PA   pfet_01v8      2 0.15 1 a1n1 d1 vdd vdd}
+        {MA1_1PB   pfet_01v8      2 0.15 1 a1n1 en1 vdd vdd}
+        {MA1_1NA   nfet_01v8      2 0.15 1 a1n1 d1 a1n1_x vss}
+        {MA1_1NB   nfet_01v8      2 0.15 1 a1n1_x en1 vss vss}
+        {MA1_2PA   pfet_01v8      2 0.15 1 a1n2 d1 vdd vdd}
+        {MA1_2PB   pfet_01v8      2 0.15 1 a1n2 en2 vdd vdd}
+        {MA1_2NA   nfet_01v8      2 0.15 1 a1n2 d1 a1n2_x vss}
+        {MA1_2NB   nfet_01v8      2 0.15 1 a1n2_x en2 vss vss}
+        {MA1_3PA   pfet_01v8      2 0.15 1 a1n3 d1 vdd vdd}
+        {MA1_3PB   pfet_01v8      2 0.15 1 a1n3 en3 vdd vdd}
+        {MA1_3NA   nfet_01v8      2 0.15 1 a1n3 d1 a1n3_x vss}
+        {MA1_3NB   nfet_01v8      2 0.15 1 a1n3_x en3 vss vss}
+    }
+    3 {
+        {MP2P      pfet_01v8      0.84 0.15 1 p2 p2_b vdd vdd}
+        {MP2N      nfet_01v8      0.42 0.15 1 p2 p2_b vss vss}
+        {MUP2AP    pfet_01v8      0.84 0.15 1 p2_d1_m p2 vdd vdd}
+        {MUP2AN    nfet_01v8      0.42 0.15 1 p2_d1_m p2 vss vss}
+        {MUP2BP    pfet_01v8      0.84 0.15 1 p2_d1 p2_d1_m vdd vdd}
+        {MUP2BN    nfet_01v8      0.42 0.15 1 p2_d1 p2_d1_m vss vss}
+        {MD2NPA    pfet_01v8      0.84 0.15 1 d2n p2 vdd vdd}
+        {MD2NPB    pfet_01v8      0.84 0.15 1 d2n p2_d1 vdd vdd}
+        {MD2NNA    nfet_01v8      0.84 0.15 1 d2n p2 d2n_x vss}
+        {MD2NNB    nfet_01v8      0.84 0.15 1 d2n_x p2_d1 vss vss}
+        {MD2P      pfet_01v8      1.68 0.15 1 d2 d2n vdd vdd}
+        {MD2N      nfet_01v8      0.84 0.15 1 d2 d2n vss vss}
+        {MA2_0PA   pfet_01v8      2 0.15 1 a2n0 d2 vdd vdd}
+        {MA2_0PB   pfet_01v8      2 0.15 1 a2n0 en0 vdd vdd}
+        {MA2_0NA   nfet_01v8      2 0.15 1 a2n0 d2 a2n0_x vss}
+        {MA2_0NB   nfet_01v8      2 0.15 1 a2n0_x en0 vss vss}
+        {MA2N_0PA  pfet_01v8      4 0.15 1 a20_x a2n0 vdd vdd}
+        {MA2N_0PB  pfet_01v8      4 0.15 1 a20 win_b a20_x vdd}
+        {MA2N_0NA  nfet_01v8      1 0.15 1 a20 a2n0 vss vss}
+        {MA2N_0NB  nfet_01v8      1 0.15 1 a20 win_b vss vss}
+        {MA2_1PA   pfet_01v8      2 0.15 1 a2n1 d2 vdd vdd}
+        {MA2_1PB   pfet_01v8      2 0.15 1 a2n1 en1 vdd vdd}
+        {MA2_1NA   nfet_01v8      2 0.15 1 a2n1 d2 a2n1_x vss}
+        {MA2_1NB   nfet_01v8      2 0.15 1 a2n1_x en1 vss vss}
+        {MA2N_1PA  pfet_01v8      4 0.15 1 a21_x a2n1 vdd vdd}
+        {MA2N_1PB  pfet_01v8      4 0.15 1 a21 win_b a21_x vdd}
+        {MA2N_1NA  nfet_01v8      1 0.15 1 a21 a2n1 vss vss}
+        {MA2N_1NB  nfet_01v8      1 0.15 1 a21 win_b vss vss}
+        {MA2_2PA   pfet_01v8      2 0.15 1 a2n2 d2 vdd vdd}
+        {MA2_2PB   pfet_01v8      2 0.15 1 a2n2 en2 vdd vdd}
+        {MA2_2NA   nfet_01v8      2 0.15 1 a2n2 d2 a2n2_x vss}
+        {MA2_2NB   nfet_01v8      2 0.15 1 a2n2_x en2 vss vss}
+        {MA2N_2PA  pfet_01v8      4 0.15 1 a22_x a2n2 vdd vdd}
+        {MA2N_2PB  pfet_01v8      4 0.15 1 a22 win_b a22_x vdd}
+        {MA2N_2NA  nfet_01v8      1 0.15 1 a22 a2n2 vss vss}
+        {MA2N_2NB  nfet_01v8      1 0.15 1 a22 win_b vss vss}
+        {MA2_3PA   pfet_01v8      2 0.15 1 a2n3 d2 vdd vdd}
+        {MA2_3PB   pfet_01v8      2 0.15 1 a2n3 en3 vdd vdd}
+        {MA2_3NA   nfet_01v8      2 0.15 1 a2n3 d2 a2n3_x vss}
+        {MA2_3NB   nfet_01v8      2 0.15 1 a2n3_x en3 vss vss}
+        {MA2N_3PA  pfet_01v8      4 0.15 1 a23_x a2n3 vdd vdd}
+        {MA2N_3PB  pfet_01v8      4 0.15 1 a23 win_b a23_x vdd}
+        {MA2N_3NA  nfet_01v8      1 0.15 1 a23 a2n3 vss vss}
+        {MA2N_3NB  nfet_01v8      1 0.15 1 a23 win_b vss vss}
+    }
+    4 {
+        {MUP3AAP   pfet_01v8      0.84 0.15 1 p3_d1_m p3 vdd vdd}
+        {MUP3AAN   nfet_01v8      0.42 0.15 1 p3_d1_m p3 vss vss}
+        {MUP3ABP   pfet_01v8      0.84 0.15 1 p3_d1 p3_d1_m vdd vdd}
+        {MUP3ABN   nfet_01v8      0.42 0.15 1 p3_d1 p3_d1_m vss vss}
+        {MUP3BAP   pfet_01v8      0.84 0.15 1 p3_d2_m p3_d1 vdd vdd}
+        {MUP3BAN   nfet_01v8      0.42 0.15 1 p3_d2_m p3_d1 vss vss}
+        {MUP3BBP   pfet_01v8      0.84 0.15 1 p3_d2 p3_d2_m vdd vdd}
+        {MUP3BBN   nfet_01v8      0.42 0.15 1 p3_d2 p3_d2_m vss vss}
+        {MUP3CAP   pfet_01v8      0.84 0.15 1 p3_d3_m p3_d2 vdd vdd}
+        {MUP3CAN   nfet_01v8      0.42 0.15 1 p3_d3_m p3_d2 vss vss}
+        {MUP3CBP   pfet_01v8      0.84 0.15 1 p3_d3 p3_d3_m vdd vdd}
+        {MUP3CBN   nfet_01v8      0.42 0.15 1 p3_d3 p3_d3_m vss vss}
+        {MD3NPA    pfet_01v8      0.84 0.15 1 d3n p3 vdd vdd}
+        {MD3NPB    pfet_01v8      0.84 0.15 1 d3n p3_d3 vdd vdd}
+        {MD3NNA    nfet_01v8      0.84 0.15 1 d3n p3 d3n_x vss}
+        {MD3NNB    nfet_01v8      0.84 0.15 1 d3n_x p3_d3 vss vss}
+        {MD3P      pfet_01v8      1.68 0.15 1 d3 d3n vdd vdd}
+        {MD3N      nfet_01v8      0.84 0.15 1 d3 d3n vss vss}
+        {MA3_0PA   pfet_01v8      2 0.15 1 a3n0 d3 vdd vdd}
+        {MA3_0PB   pfet_01v8      2 0.15 1 a3n0 en0 vdd vdd}
+        {MA3_0NA   nfet_01v8      2 0.15 1 a3n0 d3 a3n0_x vss}
+        {MA3_0NB   nfet_01v8      2 0.15 1 a3n0_x en0 vss vss}
+        {MA3_1PA   pfet_01v8      2 0.15 1 a3n1 d3 vdd vdd}
+        {MA3_1PB   pfet_01v8      2 0.15 1 a3n1 en1 vdd vdd}
+        {MA3_1NA   nfet_01v8      2 0.15 1 a3n1 d3 a3n1_x vss}
+        {MA3_1NB   nfet_01v8      2 0.15 1 a3n1_x en1 vss vss}
+        {MA3_2PA   pfet_01v8      2 0.15 1 a3n2 d3 vdd vdd}
+        {MA3_2PB   pfet_01v8      2 0.15 1 a3n2 en2 vdd vdd}
+        {MA3_2NA   nfet_01v8      2 0.15 1 a3n2 d3 a3n2_x vss}
+        {MA3_2NB   nfet_01v8      2 0.15 1 a3n2_x en2 vss vss}
+        {MA3_3PA   pfet_01v8      2 0.15 1 a3n3 d3 vdd vdd}
+        {MA3_3PB   pfet_01v8      2 0.15 1 a3n3 en3 vdd vdd}
+        {MA3_3NA   nfet_01v8      2 0.15 1 a3n3 d3 a3n3_x vss}
+        {MA3_3NB   nfet_01v8      2 0.15 1 a3n3_x en3 vss vss}
+        {MENN0PA   pfet_01v8      1.68 0.15 1 en0_n_x g0 vdd vdd}
+        {MENN0PB   pfet_01v8      1.68 0.15 1 en0_n cal en0_n_x vdd}
+        {MENN0NA   nfet_01v8      0.42 0.15 1 en0_n g0 vss vss}
+        {MENN0NB   nfet_01v8      0.42 0.15 1 en0_n cal vss vss}
+        {MEN0P     pfet_01v8      0.84 0.15 1 en0 en0_n vdd vdd}
+        {MEN0N     nfet_01v8      0.42 0.15 1 en0 en0_n vss vss}
+        {MENN1PA   pfet_01v8      1.68 0.15 1 en1_n_x g1 vdd vdd}
+        {MENN1PB   pfet_01v8      1.68 0.15 1 en1_n cal en1_n_x vdd}
+        {MENN1NA   nfet_01v8      0.42 0.15 1 en1_n g1 vss vss}
+        {MENN1NB   nfet_01v8      0.42 0.15 1 en1_n cal vss vss}
+        {MEN1P     pfet_01v8      0.84 0.15 1 en1 en1_n vdd vdd}
+        {MEN1N     nfet_01v8      0.42 0.15 1 en1 en1_n vss vss}
+        {MENN2PA   pfet_01v8      1.68 0.15 1 en2_n_x g2 vdd vdd}
+        {MENN2PB   pfet_01v8      1.68 0.15 1 en2_n cal en2_n_x vdd}
+        {MENN2NA   nfet_01v8      0.42 0.15 1 en2_n g2 vss vss}
+        {MENN2NB   nfet_01v8      0.42 0.15 1 en2_n cal vss vss}
+        {MEN2P     pfet_01v8      0.84 0.15 1 en2 en2_n vdd vdd}
+        {MEN2N     nfet_01v8      0.42 0.15 1 en2 en2_n vss vss}
+        {MENN3PA   pfet_01v8      1.68 0.15 1 en3_n_x g3 vdd vdd}
+        {MENN3PB   pfet_01v8      1.68 0.15 1 en3_n cal en3_n_x vdd}
+        {MENN3NA   nfet_01v8      0.42 0.15 1 en3_n g3 vss vss}
+        {MENN3NB   nfet_01v8      0.42 0.15 1 en3_n cal vss vss}
+        {MEN3P     pfet_01v8      0.84 0.15 1 en3 en3_n vdd vdd}
+        {MEN3N     nfet_01v8      0.42 0.15 1 en3 en3_n vss vss}
+    }
+    5 {
+        {MUP4AP    pfet_01v8      0.84 0.15 1 p4_d1_m p4 vdd vdd}
+        {MUP4AN    nfet_01v8      0.42 0.15 1 p4_d1_m p4 vss vss}
+        {MUP4BP    pfet_01v8      0.84 0.15 1 p4_d1 p4_d1_m vdd vdd}
+        {MUP4BN    nfet_01v8      0.42 0.15 1 p4_d1 p4_d1_m vss vss}
+        {MD4NPA    pfet_01v8      0.84 0.15 1 d4n p4 vdd vdd}
+        {MD4NPB    pfet_01v8      0.84 0.15 1 d4n p4_d1 vdd vdd}
+        {MD4NNA    nfet_01v8      0.84 0.15 1 d4n p4 d4n_x vss}
+        {MD4NNB    nfet_01v8      0.84 0.15 1 d4n_x p4_d1 vss vss}
+        {MD4P      pfet_01v8      1.68 0.15 1 d4 d4n vdd vdd}
+        {MD4N      nfet_01v8      0.84 0.15 1 d4 d4n vss vss}
+        {MA4_0PA   pfet_01v8      2 0.15 1 a4n0 d4 vdd vdd}
+        {MA4_0PB   pfet_01v8      2 0.15 1 a4n0 en0 vdd vdd}
+        {MA4_0NA   nfet_01v8      2 0.15 1 a4n0 d4 a4n0_x vss}
+        {MA4_0NB   nfet_01v8      2 0.15 1 a4n0_x en0 vss vss}
+        {MA4N_0P   pfet_01v8      2 0.15 1 a40 a4n0 vdd vdd}
+        {MA4N_0N   nfet_01v8      1 0.15 1 a40 a4n0 vss vss}
+        {MA4_1PA   pfet_01v8      2 0.15 1 a4n1 d4 vdd vdd}
+        {MA4_1PB   pfet_01v8      2 0.15 1 a4n1 en1 vdd vdd}
+        {MA4_1NA   nfet_01v8      2 0.15 1 a4n1 d4 a4n1_x vss}
+        {MA4_1NB   nfet_01v8      2 0.15 1 a4n1_x en1 vss vss}
+        {MA4N_1P   pfet_01v8      2 0.15 1 a41 a4n1 vdd vdd}
+        {MA4N_1N   nfet_01v8      1 0.15 1 a41 a4n1 vss vss}
+        {MA4_2PA   pfet_01v8      2 0.15 1 a4n2 d4 vdd vdd}
+        {MA4_2PB   pfet_01v8      2 0.15 1 a4n2 en2 vdd vdd}
+        {MA4_2NA   nfet_01v8      2 0.15 1 a4n2 d4 a4n2_x vss}
+        {MA4_2NB   nfet_01v8      2 0.15 1 a4n2_x en2 vss vss}
+        {MA4N_2P   pfet_01v8      2 0.15 1 a42 a4n2 vdd vdd}
+        {MA4N_2N   nfet_01v8      1 0.15 1 a42 a4n2 vss vss}
+        {MA4_3PA   pfet_01v8      2 0.15 1 a4n3 d4 vdd vdd}
+        {MA4_3PB   pfet_01v8      2 0.15 1 a4n3 en3 vdd vdd}
+        {MA4_3NA   nfet_01v8      2 0.15 1 a4n3 d4 a4n3_x vss}
+        {MA4_3NB   nfet_01v8      2 0.15 1 a4n3_x en3 vss vss}
+        {MA4N_3P   pfet_01v8      2 0.15 1 a43 a4n3 vdd vdd}
+        {MA4N_3N   nfet_01v8      1 0.15 1 a43 a4n3 vss vss}
+    }
+}
+
+set trackPitch 0.5
+set trunkWidth 0.26
+set spinePitch 0.8
+set spineWidth 0.4
+
+# Nets per channel, in order of first use
+foreach {row devices} $rows {
+    set sdNets($row) {}
+    set gateNets($row) {}
+    foreach device $devices {
+        lassign $device name model w l nf drain gate source body
+        foreach net [list $source $drain $body] {
+            if {$net ni $sdNets($row)} { lappend sdNets($row) $net }
+        }
+        if {$gate ni $gateNets($row)} { lappend gateNets($row) $gate }
+    }
+}
+
+# Capacitors: name, width, top plate, bottom plate
+set capacitors {
+    {CADD  2.0  ca       cb}
+    {CHOLD 22.2 hold     vss}
+    {CW1   2.75 win_1    vss}
+    {CW2   2.75 win_2    vss}
+    {CW3   1.5  win_3    vss}
+    {CW4   1.5  win_4    vss}
+    {CW5   3    win_5    vss}
+    {CW6   3    win_6    vss}
+    {CUR1  7    rst_d1_m vss}
+    {CUR2  7    rst_d2_m vss}
+    {CUP1  5    d1_m     vss}
+    {CUP2  4    p2_d1_m  vss}
+    {CUP3A 4    p3_d1_m  vss}
+    {CUP3B 4    p3_d2_m  vss}
+    {CUP3C 4    p3_d3_m  vss}
+    {CUP4  4    p4_d1_m  vss}
+    {CUSMP 4    smp_d1_m vss}
+}
+
+# A net gets a vertical metal3 spine right of the rows when it spans channels or meets a capacitor
+set spineNets {vss vdd}
+foreach {row devices} $rows {
+    foreach net [concat $sdNets($row) $gateNets($row)] {
+        set uses 0
+        foreach {other unused} $rows {
+            if {$net in $sdNets($other)} { incr uses }
+            if {$net in $gateNets($other)} { incr uses }
+        }
+        if {$uses > 1 && $net ni $spineNets} { lappend spineNets $net }
+    }
+}
+foreach capacitor $capacitors {
+    foreach net [lrange $capacitor 2 3] {
+        if {$net ni $spineNets} { lappend spineNets $net }
+    }
+}
+for {set i 0} {$i < 4} {incr i} {
+    foreach net [list pa$i pb$i] {
+        if {$net ni $spineNets} { lappend spineNets $net }
+    }
+}
+
+# Devices: place, then record where each terminal meets its channel
+proc device {row name model w l nf x y nets} {
+    global unit sdDrops gateDrops
+    lassign $nets drain gate source body
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 1 topc 1 botc 0
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set ox [expr {($x1 + $x2) / 2.0 * $unit}]
+    set oy [expr {($y1 + $y2) / 2.0 * $unit}]
+
+    # The generator alternates gate contacts below 0.26 um with several fingers and
+    # offsets the diffusion when only the top contact is drawn.
+    set pfet [string match p* $model]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set pitch [expr {$alternate ? 0.48 : $l + 0.29}]
+    set center [expr {$alternate ? 0.0 : ($pfet ? -0.18 : -0.155)}]
+    set bottom [expr {$oy + $center - $w / 2.0}]
+    set padY [expr {$oy + $center + $w / 2.0 + ($pfet ? 0.32 : 0.275)}]
+
+    # Source and drain stripes
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$ox + ($i - $nf / 2.0) * $pitch}]
+        set vy [expr {$bottom + 0.23}]
+        via1 $sx $vy
+        lappend sdDrops($row) [list [expr {$i % 2 ? $drain : $source}] $sx $vy]
+    }
+
+    # Gate fingers joined at the top
+    set pads {}
+    for {set i 0} {$i < $nf} {incr i} {
+        if {$alternate && $i % 2 == 0} continue
+        lappend pads [expr {$ox + ($i + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    if {$alternate} {
+        # Fingers with their contact below join those above through a poly bar;
+        # both rows of contacts get a metal1 bar, which meets the minimum area.
+        set first [expr {$ox + (0.5 - $nf / 2.0) * $pitch}]
+        rect poly [expr {$first - 0.165}] [expr {$padY - 0.165}] [expr {[lindex $pads end] + 0.165}] [expr {$padY + 0.165}]
+        set lowY [expr {2 * $oy - $padY}]
+        hwire metal1 [expr {$first - 0.15}] [expr {[lindex $pads end] - $pitch + 0.15}] $lowY 0.23
+    }
+    if {$nf > 1} {
+        hwire metal1 [expr {[lindex $pads 0] - 0.15}] [expr {[lindex $pads end] + 0.15}] $padY 0.23
+    }
+    lappend gateDrops($row) [list $gate [lindex $pads 0] $padY]
+
+    # Body through the guard ring corner
+    square mcon $x $y 0.085
+    via1 $x $y
+    lappend sdDrops($row) [list $body $x $y]
+
+    return [expr {$x2 * $unit}]
+}
+
+set spineX0 0
+set y 0.0
+set rowRight 0.0
+foreach {row devices} $rows {
+    set sdY($row) [expr {$y + 0.5}]
+    set base [expr {$sdY($row) + [llength $sdNets($row)] * $trackPitch + 0.6}]
+    set x 1.0
+    set top $base
+    foreach device $devices {
+        lassign $device name model w l nf drain gate source body
+        set right [device $row $name $model $w $l $nf $x $base [list $drain $gate $source $body]]
+        set x [expr {$right + 1.7}]
+    }
+    foreach drop $gateDrops($row) { set top [expr {max($top, [lindex $drop 2])}] }
+    set rowRight [expr {max($rowRight, $x)}]
+    set gateY($row) [expr {$top + 1.0}]
+    set y [expr {$gateY($row) + [llength $gateNets($row)] * $trackPitch + 0.6}]
+}
+set rowsTop $y
+
+set spineX0 [expr {$rowRight + 2.0}]
+set k 0
+foreach net $spineNets {
+    set spineX($net) [expr {$spineX0 + $k * $spinePitch}]
+    set spineLow($net) 1e9
+    set spineHigh($net) -1e9
+    incr k
+}
+set spineRight [expr {$spineX0 + $k * $spinePitch}]
+
+proc spineReach {net y} {
+    global spineLow spineHigh
+    set spineLow($net) [expr {min($spineLow($net), $y)}]
+    set spineHigh($net) [expr {max($spineHigh($net), $y)}]
+}
+
+# Channels: one straight trunk per net, drops straight down (metal2) or up (metal1)
+foreach {row devices} $rows {
+    foreach {channel layer dropLayer} {sd metal1 metal2 gate metal2 metal1} {
+        set nets [expr {$channel eq "sd" ? $sdNets($row) : $gateNets($row)}]
+        set drops [expr {$channel eq "sd" ? $sdDrops($row) : $gateDrops($row)}]
+        set y0 [expr {$channel eq "sd" ? $sdY($row) : $gateY($row)}]
+        set k 0
+        foreach net $nets {
+            set ty [expr {$y0 + $k * $trackPitch}]
+            set xs {}
+            foreach drop $drops {
+                lassign $drop dropNet dx dy
+                if {$dropNet ne $net} continue
+                lappend xs $dx
+                set end [expr {$ty + ($dy > $ty ? -0.16 : 0.16)}]
+                vwire $dropLayer $dx $dy $end 0.26
+                via1 $dx $ty
+            }
+            set left [expr {min([tcl::mathfunc::min {*}$xs]) - 0.2}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            if {[info exists spineX($net)]} {
+                set right [expr {$spineX($net) + 0.25}]
+                if {$layer eq "metal1"} { via1 $spineX($net) $ty }
+                via2 $spineX($net) $ty
+                spineReach $net $ty
+            }
+            hwire $layer $left $right $ty $trunkWidth
+            set trunk($net) [list $layer $left $ty]
+            incr k
+        }
+    }
+}
+
+# Feedback capacitors: C_f0..C_f3 in the middle column of a 3 x 6 array of equal
+# units, the others dummies with both plates on vss
+set unitSize 28.15
+set arrayPitchX 33.0
+set arrayPitchY 32.0
+set arrayX [expr {$spineRight + 4.0}]
+set arrayY 0.0
+set arrayHalf 15.01
+for {set c 0} {$c < 3} {incr c} {
+    for {set r 0} {$r < 6} {incr r} {
+        set cx [expr {$arrayX + $arrayHalf + $c * $arrayPitchX}]
+        set cy [expr {$arrayY + $arrayHalf + $r * $arrayPitchY}]
+        set core [expr {$c == 1 && $r >= 1 && $r <= 4}]
+        set name [expr {$core ? "CF[expr {$r - 1}]" : "CD${c}_$r"}]
+        box [expr {$cx - 10}]um [expr {$cy - 10}]um [expr {$cx - 10}]um [expr {$cy - 10}]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $unitSize l $unitSize
+        select cell $name
+        lassign [select bbox] x1 y1 x2 y2
+        set mx [expr {$cx - ($x1 + $x2) / 2.0 * $unit}]
+        set my [expr {$cy - ($y1 + $y2) / 2.0 * $unit}]
+        move e [grid $mx]um
+        move n [grid $my]um
+        select clear
+        set strip [expr {$cx + 14.745}]
+        if {$core} {
+            set i [expr {$r - 1}]
+            set gap [expr {$cy + $arrayPitchY / 2.0}]
+            vwire metal4 [expr {$cx - 5.0}] [expr {$cy + 10.0}] [expr {$gap - 0.35}] 0.5
+            hwire metal4 $spineX(pb$i) [expr {$cx - 4.75}] [expr {$gap - 0.6}] 0.5
+            vwire metal4 $strip [expr {$cy + 10.0}] [expr {$gap + 0.85}] 0.48
+            hwire metal4 $spineX(pa$i) [expr {$strip + 0.24}] [expr {$gap + 0.6}] 0.5
+            via3 $spineX(pb$i) [expr {$gap - 0.6}]
+            via3 $spineX(pa$i) [expr {$gap + 0.6}]
+            spineReach pb$i [expr {$gap - 0.6}]
+            spineReach pa$i [expr {$gap + 0.6}]
+        } else {
+            rect metal4 [expr {$cx + 12.9}] [expr {$cy - 1.0}] [expr {$cx + 14.6}] [expr {$cy + 1.0}]
+        }
+    }
+}
+
+# Dummies joined on metal3 into one ring
+for {set r 0} {$r < 5} {incr r} {
+    foreach c {0 2} {
+        set cx [expr {$arrayX + $arrayHalf + $c * $arrayPitchX}]
+        set cy [expr {$arrayY + $arrayHalf + $r * $arrayPitchY}]
+        vwire metal3 [expr {$cx - 10.0}] [expr {$cy + 14.0}] [expr {$cy + $arrayPitchY - 14.0}] 2.0
+    }
+}
+foreach r {0 5} {
+    set cy [expr {$arrayY + $arrayHalf + $r * $arrayPitchY}]
+    for {set c 0} {$c < 2} {incr c} {
+        set cx [expr {$arrayX + $arrayHalf + $c * $arrayPitchX}]
+        hwire metal3 [expr {$cx + 14.9}] [expr {$cx + $arrayPitchX - 14.9}] $cy 2.0
+    }
+}
+set cy [expr {$arrayY + $arrayHalf}]
+hwire metal4 $spineX(vss) [expr {$arrayX + $arrayHalf - 5.0}] $cy 1.0
+via3 $spineX(vss) $cy
+spineReach vss $cy
+
+# Delay, hold and C_add capacitors in a column above the array, top plates
+# wired left to their spines, vss bottom plates to a metal4 rail on the right
+set rail [expr {$arrayX + 2 * $arrayPitchX + 2 * $arrayHalf + 2.0}]
+set railLow [expr {$arrayY + $arrayHalf + 5 * $arrayPitchY}]
+set strip [expr {$arrayX + $arrayHalf + 2 * $arrayPitchX + 14.745}]
+hwire metal4 $strip $rail $railLow 0.48
+set y [expr {$arrayY + 6 * $arrayPitchY + 2.0}]
+foreach capacitor $capacitors {
+    lassign $capacitor name size topNet bottomNet
+    box ${arrayX}um ${y}um ${arrayX}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size wmin 1 lmin 1
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    set mx [expr {$arrayX - $x1 * $unit}]
+    set my [expr {$y - $y1 * $unit}]
+    move e [grid $mx]um
+    move n [grid $my]um
+    select clear
+    set cx [expr {$arrayX + ($x2 - $x1) / 2.0 * $unit}]
+    set cy [expr {$y + ($y2 - $y1) / 2.0 * $unit}]
+    set strip [expr {$cx + $size / 2.0 + 0.67}]
+    hwire metal4 $spineX($topNet) [expr {$cx - 0.73}] $cy 0.5
+    via3 $spineX($topNet) $cy
+    spineReach $topNet $cy
+    if {$bottomNet eq "vss"} {
+        hwire metal4 $strip $rail $cy 0.48
+        set railHigh $cy
+    } else {
+        set above [expr {$cy + $size / 2.0 + 1.2}]
+        vwire metal4 $strip $cy [expr {$above + 0.25}] 0.48
+        hwire metal4 $spineX($bottomNet) [expr {$strip + 0.24}] $above 0.5
+        via3 $spineX($bottomNet) $above
+        spineReach $bottomNet $above
+    }
+    set y [expr {$y + ($y2 - $y1) * $unit + 3.0}]
+}
+vwire metal4 $rail [expr {$railLow - 0.24}] [expr {$railHigh + 0.24}] 0.6
+
+# Spines
+foreach net $spineNets {
+    vwire metal3 $spineX($net) [expr {$spineLow($net) - 0.2}] [expr {$spineHigh($net) + 0.2}] $spineWidth
+}
+
+# Ports and probed nets
+foreach net {iin sum out dump hold g0 g1 g2 g3 cal win rst_b p1_b p2_b p3 p4 smp vdd vss
+             sin_n sd rst_n dsn a1n0 a2n0 a3n0 pa0 pb0} {
+    if {[info exists spineX($net)]} {
+        set x $spineX($net)
+        set y [expr {($spineLow($net) + $spineHigh($net)) / 2.0}]
+        set layer metal3
+    } else {
+        lassign $trunk($net) layer x y
+        set x [expr {$x + 0.1}]
+    }
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $net c $layer
+}
+
+save flip_network
+writeall force
+gds write flip_network
+quit -noprompt
