@@ -50,8 +50,9 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# Device table by row: name, model, finger width, length, fingers, drain, gate, source, body.
-# Row 0 holds the switches next to the capacitors, the rows above hold the drivers by phase.
+# Devices by row: name, model, finger width, length, fingers, drain, gate, source, body.
+# A delay capacitor (model cap) gives its size twice, its top plate as drain and its
+# metal3 bottom plate as source. Row 0 holds the switches, the rows above the drivers by phase.
 set rows {
     0 {
         {MSIN      pfet_01v8_lvt  5 0.35 2 iin sin_n sum sum}
@@ -59,52 +60,59 @@ set rows {
         {MSIND     pfet_01v8_lvt  5 0.35 1 sum sin_p sum sum}
         {MSRST     pfet_01v8_lvt  12 0.35 1 out rst_n sum sum}
         {MSADDA    pfet_01v8_lvt  1 0.35 1 ca d2n sum sum}
+        {CADD      cap            2 2 1 ca - cb -}
         {MSADDBN   nfet_01v8_lvt  0.42 0.15 1 cb d2 out vss}
         {MSADDBP   pfet_01v8_lvt  0.84 0.35 1 cb d2n out vdd}
+        {MSSMPN    nfet_01v8_lvt  4 0.15 4 out ds hold vss}
+        {MSSMPP    pfet_01v8_lvt  5 0.35 4 out dsn hold vdd}
         {MS1_0     pfet_01v8_lvt  5.5 0.35 4 pa0 a1n0 sum sum}
-        {MS3_0     pfet_01v8_lvt  5.5 0.35 4 pb0 a3n0 sum sum}
         {MS4N_0    nfet_01v8_lvt  3 0.15 4 pa0 a40 out vss}
         {MS4P_0    pfet_01v8_lvt  4 0.35 4 pa0 a4n0 out vdd}
         {MS2N_0    nfet_01v8_lvt  3 0.15 4 pb0 a20 out vss}
         {MS2P_0    pfet_01v8_lvt  4 0.35 4 pb0 a2n0 out vdd}
+        {MS3_0     pfet_01v8_lvt  5.5 0.35 4 pb0 a3n0 sum sum}
         {MS1_1     pfet_01v8_lvt  5.5 0.35 4 pa1 a1n1 sum sum}
-        {MS3_1     pfet_01v8_lvt  5.5 0.35 4 pb1 a3n1 sum sum}
         {MS4N_1    nfet_01v8_lvt  3 0.15 4 pa1 a41 out vss}
         {MS4P_1    pfet_01v8_lvt  4 0.35 4 pa1 a4n1 out vdd}
         {MS2N_1    nfet_01v8_lvt  3 0.15 4 pb1 a21 out vss}
         {MS2P_1    pfet_01v8_lvt  4 0.35 4 pb1 a2n1 out vdd}
+        {MS3_1     pfet_01v8_lvt  5.5 0.35 4 pb1 a3n1 sum sum}
         {MS1_2     pfet_01v8_lvt  5.5 0.35 4 pa2 a1n2 sum sum}
-        {MS3_2     pfet_01v8_lvt  5.5 0.35 4 pb2 a3n2 sum sum}
         {MS4N_2    nfet_01v8_lvt  3 0.15 4 pa2 a42 out vss}
         {MS4P_2    pfet_01v8_lvt  4 0.35 4 pa2 a4n2 out vdd}
         {MS2N_2    nfet_01v8_lvt  3 0.15 4 pb2 a22 out vss}
         {MS2P_2    pfet_01v8_lvt  4 0.35 4 pb2 a2n2 out vdd}
+        {MS3_2     pfet_01v8_lvt  5.5 0.35 4 pb2 a3n2 sum sum}
         {MS1_3     pfet_01v8_lvt  5.5 0.35 4 pa3 a1n3 sum sum}
-        {MS3_3     pfet_01v8_lvt  5.5 0.35 4 pb3 a3n3 sum sum}
         {MS4N_3    nfet_01v8_lvt  3 0.15 4 pa3 a43 out vss}
         {MS4P_3    pfet_01v8_lvt  4 0.35 4 pa3 a4n3 out vdd}
         {MS2N_3    nfet_01v8_lvt  3 0.15 4 pb3 a23 out vss}
         {MS2P_3    pfet_01v8_lvt  4 0.35 4 pb3 a2n3 out vdd}
-        {MSSMPN    nfet_01v8_lvt  4 0.15 4 out ds hold vss}
-        {MSSMPP    pfet_01v8_lvt  5 0.35 4 out dsn hold vdd}
+        {MS3_3     pfet_01v8_lvt  5.5 0.35 4 pb3 a3n3 sum sum}
     }
     1 {
         {MW1P      pfet_01v8      0.84 0.15 1 win_1 win vdd vdd}
         {MW1N      nfet_01v8      0.42 0.15 1 win_1 win vss vss}
+        {CW1       cap            2.75 2.75 1 win_1 - vss -}
         {MW2P      pfet_01v8      0.84 0.15 1 win_2 win_1 vdd vdd}
         {MW2N      nfet_01v8      0.42 0.15 1 win_2 win_1 vss vss}
+        {CW2       cap            2.75 2.75 1 win_2 - vss -}
         {MW3P      pfet_01v8      0.84 0.15 1 win_3 win_2 vdd vdd}
         {MW3N      nfet_01v8      0.42 0.15 1 win_3 win_2 vss vss}
+        {CW3       cap            1.5 1.5 1 win_3 - vss -}
         {MW4P      pfet_01v8      0.84 0.15 1 win_4 win_3 vdd vdd}
         {MW4N      nfet_01v8      0.42 0.15 1 win_4 win_3 vss vss}
+        {CW4       cap            1.5 1.5 1 win_4 - vss -}
         {MINP      pfet_01v8      2 0.15 1 sin_n win_4 vdd vdd}
         {MINN      nfet_01v8      1 0.15 1 sin_n win_4 vss vss}
         {MINPP     pfet_01v8      2 0.15 1 sin_p sin_n vdd vdd}
         {MINPN     nfet_01v8      1 0.15 1 sin_p sin_n vss vss}
         {MW5P      pfet_01v8      0.84 0.15 1 win_5 win_4 vdd vdd}
         {MW5N      nfet_01v8      0.42 0.15 1 win_5 win_4 vss vss}
+        {CW5       cap            3 3 1 win_5 - vss -}
         {MW6P      pfet_01v8      0.84 0.15 1 win_6 win_5 vdd vdd}
         {MW6N      nfet_01v8      0.42 0.15 1 win_6 win_5 vss vss}
+        {CW6       cap            3 3 1 win_6 - vss -}
         {MSDPA     pfet_01v8      1.68 0.15 1 sd_x win_2 vdd vdd}
         {MSDPB     pfet_01v8      1.68 0.15 1 sd win_6 sd_x vdd}
         {MSDNA     nfet_01v8      0.42 0.15 1 sd win_2 vss vss}
@@ -115,6 +123,7 @@ set rows {
         {MWBN      nfet_01v8      0.42 0.15 1 win_b win vss vss}
         {MUSMPAP   pfet_01v8      0.84 0.15 1 smp_d1_m smp vdd vdd}
         {MUSMPAN   nfet_01v8      0.42 0.15 1 smp_d1_m smp vss vss}
+        {CUSMP     cap            4 4 1 smp_d1_m - vss -}
         {MUSMPBP   pfet_01v8      0.84 0.15 1 smp_d1 smp_d1_m vdd vdd}
         {MUSMPBN   nfet_01v8      0.42 0.15 1 smp_d1 smp_d1_m vss vss}
         {MDSNPA    pfet_01v8      2 0.15 1 dsn smp vdd vdd}
@@ -129,10 +138,12 @@ set rows {
         {MRSTN     nfet_01v8      0.42 0.15 1 rst rst_b vss vss}
         {MUR1AP    pfet_01v8      0.84 0.15 1 rst_d1_m rst vdd vdd}
         {MUR1AN    nfet_01v8      0.42 0.15 1 rst_d1_m rst vss vss}
+        {CUR1      cap            7 7 1 rst_d1_m - vss -}
         {MUR1BP    pfet_01v8      0.84 0.15 1 rst_d1 rst_d1_m vdd vdd}
         {MUR1BN    nfet_01v8      0.42 0.15 1 rst_d1 rst_d1_m vss vss}
         {MUR2AP    pfet_01v8      0.84 0.15 1 rst_d2_m rst_d1 vdd vdd}
         {MUR2AN    nfet_01v8      0.42 0.15 1 rst_d2_m rst_d1 vss vss}
+        {CUR2      cap            7 7 1 rst_d2_m - vss -}
         {MUR2BP    pfet_01v8      0.84 0.15 1 rst_d2 rst_d2_m vdd vdd}
         {MUR2BN    nfet_01v8      0.42 0.15 1 rst_d2 rst_d2_m vss vss}
         {MRSTNPA   pfet_01v8      0.84 0.15 1 rst_n rst vdd vdd}
@@ -143,6 +154,7 @@ set rows {
         {MP1N      nfet_01v8      0.42 0.15 1 p1 p1_b vss vss}
         {MUP1AP    pfet_01v8      0.84 0.15 1 d1_m p1 vdd vdd}
         {MUP1AN    nfet_01v8      0.42 0.15 1 d1_m p1 vss vss}
+        {CUP1      cap            5 5 1 d1_m - vss -}
         {MUP1BP    pfet_01v8      0.84 0.15 1 d1 d1_m vdd vdd}
         {MUP1BN    nfet_01v8      0.42 0.15 1 d1 d1_m vss vss}
         {MA1_0PA   pfet_01v8      2 0.15 1 a1n0 d1 vdd vdd}
@@ -167,6 +179,7 @@ set rows {
         {MP2N      nfet_01v8      0.42 0.15 1 p2 p2_b vss vss}
         {MUP2AP    pfet_01v8      0.84 0.15 1 p2_d1_m p2 vdd vdd}
         {MUP2AN    nfet_01v8      0.42 0.15 1 p2_d1_m p2 vss vss}
+        {CUP2      cap            4 4 1 p2_d1_m - vss -}
         {MUP2BP    pfet_01v8      0.84 0.15 1 p2_d1 p2_d1_m vdd vdd}
         {MUP2BN    nfet_01v8      0.42 0.15 1 p2_d1 p2_d1_m vss vss}
         {MD2NPA    pfet_01v8      0.84 0.15 1 d2n p2 vdd vdd}
@@ -211,14 +224,17 @@ set rows {
     4 {
         {MUP3AAP   pfet_01v8      0.84 0.15 1 p3_d1_m p3 vdd vdd}
         {MUP3AAN   nfet_01v8      0.42 0.15 1 p3_d1_m p3 vss vss}
+        {CUP3A     cap            4 4 1 p3_d1_m - vss -}
         {MUP3ABP   pfet_01v8      0.84 0.15 1 p3_d1 p3_d1_m vdd vdd}
         {MUP3ABN   nfet_01v8      0.42 0.15 1 p3_d1 p3_d1_m vss vss}
         {MUP3BAP   pfet_01v8      0.84 0.15 1 p3_d2_m p3_d1 vdd vdd}
         {MUP3BAN   nfet_01v8      0.42 0.15 1 p3_d2_m p3_d1 vss vss}
+        {CUP3B     cap            4 4 1 p3_d2_m - vss -}
         {MUP3BBP   pfet_01v8      0.84 0.15 1 p3_d2 p3_d2_m vdd vdd}
         {MUP3BBN   nfet_01v8      0.42 0.15 1 p3_d2 p3_d2_m vss vss}
         {MUP3CAP   pfet_01v8      0.84 0.15 1 p3_d3_m p3_d2 vdd vdd}
         {MUP3CAN   nfet_01v8      0.42 0.15 1 p3_d3_m p3_d2 vss vss}
+        {CUP3C     cap            4 4 1 p3_d3_m - vss -}
         {MUP3CBP   pfet_01v8      0.84 0.15 1 p3_d3 p3_d3_m vdd vdd}
         {MUP3CBN   nfet_01v8      0.42 0.15 1 p3_d3 p3_d3_m vss vss}
         {MD3NPA    pfet_01v8      0.84 0.15 1 d3n p3 vdd vdd}
@@ -271,6 +287,7 @@ set rows {
     5 {
         {MUP4AP    pfet_01v8      0.84 0.15 1 p4_d1_m p4 vdd vdd}
         {MUP4AN    nfet_01v8      0.42 0.15 1 p4_d1_m p4 vss vss}
+        {CUP4      cap            4 4 1 p4_d1_m - vss -}
         {MUP4BP    pfet_01v8      0.84 0.15 1 p4_d1 p4_d1_m vdd vdd}
         {MUP4BN    nfet_01v8      0.42 0.15 1 p4_d1 p4_d1_m vss vss}
         {MD4NPA    pfet_01v8      0.84 0.15 1 d4n p4 vdd vdd}
@@ -306,9 +323,9 @@ set rows {
     }
 }
 
-set trackPitch 0.5
+set trackPitch 0.8
 set trunkWidth 0.26
-set spinePitch 0.8
+set spinePitch 1.2
 set spineWidth 0.4
 
 # Nets per channel, in order of first use
@@ -318,57 +335,45 @@ foreach {row devices} $rows {
     foreach device $devices {
         lassign $device name model w l nf drain gate source body
         foreach net [list $source $drain $body] {
-            if {$net ni $sdNets($row)} { lappend sdNets($row) $net }
+            if {$net ne "-" && $net ni $sdNets($row)} { lappend sdNets($row) $net }
         }
-        if {$gate ni $gateNets($row)} { lappend gateNets($row) $gate }
+        if {$gate ne "-" && $gate ni $gateNets($row)} { lappend gateNets($row) $gate }
     }
 }
 
-# Capacitors: name, width, top plate, bottom plate
-set capacitors {
-    {CADD  2.0  ca       cb}
-    {CHOLD 22.2 hold     vss}
-    {CW1   2.75 win_1    vss}
-    {CW2   2.75 win_2    vss}
-    {CW3   1.5  win_3    vss}
-    {CW4   1.5  win_4    vss}
-    {CW5   3    win_5    vss}
-    {CW6   3    win_6    vss}
-    {CUR1  7    rst_d1_m vss}
-    {CUR2  7    rst_d2_m vss}
-    {CUP1  5    d1_m     vss}
-    {CUP2  4    p2_d1_m  vss}
-    {CUP3A 4    p3_d1_m  vss}
-    {CUP3B 4    p3_d2_m  vss}
-    {CUP3C 4    p3_d3_m  vss}
-    {CUP4  4    p4_d1_m  vss}
-    {CUSMP 4    smp_d1_m vss}
-}
-
-# A net gets a vertical metal3 spine right of the rows when it spans channels or meets a capacitor
-set spineNets {vss vdd}
+# The supplies, hold and the plates of the feedback array run on metal3 spines right of
+# the rows. Every other net that reaches several rows gets a metal3 riser in one of the
+# lanes kept free of devices across all rows.
+set edgeNets {vss vdd hold}
+for {set i 0} {$i < 4} {incr i} { lappend edgeNets pa$i pb$i }
+set riserNets {}
 foreach {row devices} $rows {
     foreach net [concat $sdNets($row) $gateNets($row)] {
-        set uses 0
+        set reach 0
         foreach {other unused} $rows {
-            if {$net in $sdNets($other)} { incr uses }
-            if {$net in $gateNets($other)} { incr uses }
+            if {$net in $sdNets($other) || $net in $gateNets($other)} { incr reach }
         }
-        if {$uses > 1 && $net ni $spineNets} { lappend spineNets $net }
+        if {$reach > 1 && $net ni $edgeNets && $net ni $riserNets} { lappend riserNets $net }
     }
 }
-foreach capacitor $capacitors {
-    foreach net [lrange $capacitor 2 3] {
-        if {$net ni $spineNets} { lappend spineNets $net }
+set riserPitch 1.2
+set lanes {35 85 135 185}
+set laneSlots [expr {[llength $riserNets] / [llength $lanes] + 2}]
+set laneWidth [expr {$laneSlots * $riserPitch}]
+
+# Shift a span [a, b] right until it keeps 1.6 um from every lane
+proc clearOfLanes {a b} {
+    global lanes laneWidth
+    set shift 0.0
+    foreach lane $lanes {
+        if {$b + $shift > $lane - 1.6 && $a + $shift < $lane + $laneWidth + 1.6} {
+            set shift [expr {$lane + $laneWidth + 1.6 - $a}]
+        }
     }
-}
-for {set i 0} {$i < 4} {incr i} {
-    foreach net [list pa$i pb$i] {
-        if {$net ni $spineNets} { lappend spineNets $net }
-    }
+    return $shift
 }
 
-# Devices: place, then record where each terminal meets its channel
+# Transistor: place it, join its gate fingers, and note where each terminal meets its channel
 proc device {row name model w l nf x y nets} {
     global unit sdDrops gateDrops
     lassign $nets drain gate source body
@@ -421,10 +426,41 @@ proc device {row name model w l nf x y nets} {
     via1 $x $y
     lappend sdDrops($row) [list $body $x $y]
 
-    return [expr {$x2 * $unit}]
+    return [list [expr {$x2 * $unit}] $padY]
 }
 
-set spineX0 0
+# MIM capacitor in a row: the top plate leaves on metal4 to a via stack at its left,
+# the bottom plate drops from under the generator's metal4 strip on the right
+proc capacitor {row name size x y top bottom} {
+    global unit sdDrops
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size wmin 1 lmin 1
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    move e [grid [expr {$x - $x1 * $unit}]]um
+    move n [grid [expr {$y - $y1 * $unit}]]um
+    select clear
+    set ox [expr {$x + ($x2 - $x1) / 2.0 * $unit}]
+    set oy [expr {$y + ($y2 - $y1) / 2.0 * $unit}]
+
+    # The stack keeps 1.34 um from the bottom plate, and its metal3 pad meets the minimum area
+    set stack [expr {$ox - $size / 2.0 - 2.6}]
+    hwire metal4 $stack [expr {$ox - 0.73}] $oy 0.5
+    via3 $stack $oy
+    via2 $stack $oy
+    square metal3 $stack $oy 0.25
+    lappend sdDrops($row) [list $top $stack $oy]
+
+    set strip [expr {$ox + $size / 2.0 + 0.67}]
+    set low [expr {$oy - $size / 2.0 + 0.25}]
+    via2 $strip $low
+    lappend sdDrops($row) [list $bottom $strip $low]
+
+    return [list [expr {$x + ($x2 - $x1) * $unit}] [expr {$y + ($y2 - $y1) * $unit}]]
+}
+
+# Rows, each between its source-drain channel below and its gate channel above. A net
+# that a row both drives and uses crosses the row on a metal3 jumper in the gap after its driver.
 set y 0.0
 set rowRight 0.0
 foreach {row devices} $rows {
@@ -434,25 +470,63 @@ foreach {row devices} $rows {
     set top $base
     foreach device $devices {
         lassign $device name model w l nf drain gate source body
-        set right [device $row $name $model $w $l $nf $x $base [list $drain $gate $source $body]]
+        if {$model eq "cap"} {
+            set x [expr {$x + [clearOfLanes [expr {$x + 0.4}] [expr {$x + 4.3 + $w}]]}]
+            lassign [capacitor $row $name $w [expr {$x + 2.4}] $base $drain $source] right high
+        } else {
+            set pitch [expr {$nf > 1 && $l < 0.26 ? 0.48 : $l + 0.29}]
+            set x [expr {$x + [clearOfLanes [expr {$x - 0.3}] [expr {$x + $nf * $pitch + 2.34}]]}]
+            lassign [device $row $name $model $w $l $nf $x $base [list $drain $gate $source $body]] right high
+            if {$drain in $gateNets($row) && ![info exists jumper($row,$drain)]} {
+                set jumper($row,$drain) [expr {$right + 0.85}]
+            }
+        }
+        set top [expr {max($top, $high)}]
         set x [expr {$right + 1.7}]
     }
-    foreach drop $gateDrops($row) { set top [expr {max($top, [lindex $drop 2])}] }
+    foreach net $gateNets($row) {
+        if {$net in $sdNets($row) && ![info exists jumper($row,$net)]} {
+            set x [expr {$x + [clearOfLanes [expr {$x - 0.3}] [expr {$x + 0.3}]]}]
+            set jumper($row,$net) $x
+            set x [expr {$x + 1.7}]
+        }
+    }
     set rowRight [expr {max($rowRight, $x)}]
     set gateY($row) [expr {$top + 1.0}]
     set y [expr {$gateY($row) + [llength $gateNets($row)] * $trackPitch + 0.6}]
 }
-set rowsTop $y
 
 set spineX0 [expr {$rowRight + 2.0}]
 set k 0
-foreach net $spineNets {
+foreach net $edgeNets {
     set spineX($net) [expr {$spineX0 + $k * $spinePitch}]
-    set spineLow($net) 1e9
-    set spineHigh($net) -1e9
     incr k
 }
 set spineRight [expr {$spineX0 + $k * $spinePitch}]
+
+# Each riser goes to the lane nearest the middle of its drops, or the next one with room
+foreach lane $lanes { set used($lane) 0 }
+foreach net $riserNets {
+    set xs {}
+    foreach {row devices} $rows {
+        foreach drop [concat $sdDrops($row) $gateDrops($row)] {
+            if {[lindex $drop 0] eq $net} { lappend xs [lindex $drop 1] }
+        }
+    }
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set choice {}
+    foreach lane [lsort -command [list apply {{m a b} {
+        expr {abs($a - $m) < abs($b - $m) ? -1 : 1}}} $middle] $lanes] {
+        if {$used($lane) < $laneSlots} { set choice $lane; break }
+    }
+    set spineX($net) [expr {$choice + 0.6 + $used($choice) * $riserPitch}]
+    incr used($choice)
+}
+
+foreach net [concat $edgeNets $riserNets] {
+    set spineLow($net) 1e9
+    set spineHigh($net) -1e9
+}
 
 proc spineReach {net y} {
     global spineLow spineHigh
@@ -478,14 +552,26 @@ foreach {row devices} $rows {
                 vwire $dropLayer $dx $dy $end 0.26
                 via1 $dx $ty
             }
-            set left [expr {min([tcl::mathfunc::min {*}$xs]) - 0.2}]
-            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-            if {[info exists spineX($net)]} {
-                set right [expr {$spineX($net) + 0.25}]
+            set jumped [info exists jumper($row,$net)]
+            if {$jumped} {
+                set jx $jumper($row,$net)
+                lappend xs $jx
+                if {$channel eq "sd"} {
+                    via1 $jx $ty
+                    set jumperLow($net) $ty
+                } else {
+                    vwire metal3 $jx [expr {$jumperLow($net) - 0.2}] [expr {$ty + 0.2}] 0.4
+                }
+                via2 $jx $ty
+            }
+            if {[info exists spineX($net)] && !($jumped && $channel eq "gate")} {
+                lappend xs $spineX($net)
                 if {$layer eq "metal1"} { via1 $spineX($net) $ty }
                 via2 $spineX($net) $ty
                 spineReach $net $ty
             }
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
             hwire $layer $left $right $ty $trunkWidth
             set trunk($net) [list $layer $left $ty]
             incr k
@@ -554,14 +640,14 @@ hwire metal4 $spineX(vss) [expr {$arrayX + $arrayHalf - 5.0}] $cy 1.0
 via3 $spineX(vss) $cy
 spineReach vss $cy
 
-# Delay, hold and C_add capacitors in a column above the array, top plates
-# wired left to their spines, vss bottom plates to a metal4 rail on the right
+# Hold capacitor above the array, its top plate wired left to the hold spine and its
+# bottom plate to a vss rail on metal4
 set rail [expr {$arrayX + 2 * $arrayPitchX + 2 * $arrayHalf + 2.0}]
 set railLow [expr {$arrayY + $arrayHalf + 5 * $arrayPitchY}]
 set strip [expr {$arrayX + $arrayHalf + 2 * $arrayPitchX + 14.745}]
 hwire metal4 $strip $rail $railLow 0.48
 set y [expr {$arrayY + 6 * $arrayPitchY + 2.0}]
-foreach capacitor $capacitors {
+foreach capacitor {{CHOLD 22.2 hold vss}} {
     lassign $capacitor name size topNet bottomNet
     box ${arrayX}um ${y}um ${arrayX}um ${y}um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size wmin 1 lmin 1
@@ -592,8 +678,8 @@ foreach capacitor $capacitors {
 }
 vwire metal4 $rail [expr {$railLow - 0.24}] [expr {$railHigh + 0.24}] 0.6
 
-# Spines
-foreach net $spineNets {
+# Spines and risers
+foreach net [concat $edgeNets $riserNets] {
     vwire metal3 $spineX($net) [expr {$spineLow($net) - 0.2}] [expr {$spineHigh($net) + 0.2}] $spineWidth
 }
 
