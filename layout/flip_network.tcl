@@ -52,19 +52,20 @@ proc vwire {layer x y1 y2 width} {
 
 # Devices by row: name, model, finger width, length, fingers, drain, gate, source, body.
 # A delay capacitor (model cap) gives its size twice, its top plate as drain and its
-# metal3 bottom plate as source. Row 0 holds the switches, the rows above the drivers by phase.
+# metal3 bottom plate as source; an entry "at" moves the next device right to x = w. Row 0 holds the switches, the rows above the drivers by phase.
 set rows {
     0 {
-        {MSIN      pfet_01v8_lvt  5 0.35 2 iin sin_n sum sum}
+        {MSRST     pfet_01v8_lvt  12 0.35 1 out rst_n sum sum}
+        {MSSMPN    nfet_01v8_lvt  4 0.15 4 out ds hold vss}
+        {MSSMPP    pfet_01v8_lvt  5 0.35 4 out dsn hold vdd}
         {MSDUMP    pfet_01v8_lvt  4 0.35 2 iin sd_n dump dump}
         {MSIND     pfet_01v8_lvt  5 0.35 1 sum sin_p sum sum}
-        {MSRST     pfet_01v8_lvt  12 0.35 1 out rst_n sum sum}
         {MSADDA    pfet_01v8_lvt  1 0.35 1 ca d2n sum sum}
         {CADD      cap            2 2 1 ca - cb -}
         {MSADDBN   nfet_01v8_lvt  0.42 0.15 1 cb d2 out vss}
         {MSADDBP   pfet_01v8_lvt  0.84 0.35 1 cb d2n out vdd}
-        {MSSMPN    nfet_01v8_lvt  4 0.15 4 out ds hold vss}
-        {MSSMPP    pfet_01v8_lvt  5 0.35 4 out dsn hold vdd}
+        {-         at 100}
+        {MSIN      pfet_01v8_lvt  5 0.35 2 iin sin_n sum sum}
         {MS1_0     pfet_01v8_lvt  5.5 0.35 4 pa0 a1n0 sum sum}
         {MS4N_0    nfet_01v8_lvt  3 0.15 4 pa0 a40 out vss}
         {MS4P_0    pfet_01v8_lvt  4 0.35 4 pa0 a4n0 out vdd}
@@ -91,90 +92,6 @@ set rows {
         {MS3_3     pfet_01v8_lvt  5.5 0.35 4 pb3 a3n3 sum sum}
     }
     1 {
-        {MW1P      pfet_01v8      0.84 0.15 1 win_1 win vdd vdd}
-        {MW1N      nfet_01v8      0.42 0.15 1 win_1 win vss vss}
-        {CW1       cap            2.75 2.75 1 win_1 - vss -}
-        {MW2P      pfet_01v8      0.84 0.15 1 win_2 win_1 vdd vdd}
-        {MW2N      nfet_01v8      0.42 0.15 1 win_2 win_1 vss vss}
-        {CW2       cap            2.75 2.75 1 win_2 - vss -}
-        {MW3P      pfet_01v8      0.84 0.15 1 win_3 win_2 vdd vdd}
-        {MW3N      nfet_01v8      0.42 0.15 1 win_3 win_2 vss vss}
-        {CW3       cap            1.5 1.5 1 win_3 - vss -}
-        {MW4P      pfet_01v8      0.84 0.15 1 win_4 win_3 vdd vdd}
-        {MW4N      nfet_01v8      0.42 0.15 1 win_4 win_3 vss vss}
-        {CW4       cap            1.5 1.5 1 win_4 - vss -}
-        {MINP      pfet_01v8      2 0.15 1 sin_n win_4 vdd vdd}
-        {MINN      nfet_01v8      1 0.15 1 sin_n win_4 vss vss}
-        {MINPP     pfet_01v8      2 0.15 1 sin_p sin_n vdd vdd}
-        {MINPN     nfet_01v8      1 0.15 1 sin_p sin_n vss vss}
-        {MW5P      pfet_01v8      0.84 0.15 1 win_5 win_4 vdd vdd}
-        {MW5N      nfet_01v8      0.42 0.15 1 win_5 win_4 vss vss}
-        {CW5       cap            3 3 1 win_5 - vss -}
-        {MW6P      pfet_01v8      0.84 0.15 1 win_6 win_5 vdd vdd}
-        {MW6N      nfet_01v8      0.42 0.15 1 win_6 win_5 vss vss}
-        {CW6       cap            3 3 1 win_6 - vss -}
-        {MSDPA     pfet_01v8      1.68 0.15 1 sd_x win_2 vdd vdd}
-        {MSDPB     pfet_01v8      1.68 0.15 1 sd win_6 sd_x vdd}
-        {MSDNA     nfet_01v8      0.42 0.15 1 sd win_2 vss vss}
-        {MSDNB     nfet_01v8      0.42 0.15 1 sd win_6 vss vss}
-        {MSDNP     pfet_01v8      2 0.15 1 sd_n sd vdd vdd}
-        {MSDNN     nfet_01v8      1 0.15 1 sd_n sd vss vss}
-        {MWBP      pfet_01v8      0.84 0.15 1 win_b win vdd vdd}
-        {MWBN      nfet_01v8      0.42 0.15 1 win_b win vss vss}
-        {MUSMPAP   pfet_01v8      0.84 0.15 1 smp_d1_m smp vdd vdd}
-        {MUSMPAN   nfet_01v8      0.42 0.15 1 smp_d1_m smp vss vss}
-        {CUSMP     cap            4 4 1 smp_d1_m - vss -}
-        {MUSMPBP   pfet_01v8      0.84 0.15 1 smp_d1 smp_d1_m vdd vdd}
-        {MUSMPBN   nfet_01v8      0.42 0.15 1 smp_d1 smp_d1_m vss vss}
-        {MDSNPA    pfet_01v8      2 0.15 1 dsn smp vdd vdd}
-        {MDSNPB    pfet_01v8      2 0.15 1 dsn smp_d1 vdd vdd}
-        {MDSNNA    nfet_01v8      2 0.15 1 dsn smp dsn_x vss}
-        {MDSNNB    nfet_01v8      2 0.15 1 dsn_x smp_d1 vss vss}
-        {MDSP      pfet_01v8      2 0.15 1 ds dsn vdd vdd}
-        {MDSN      nfet_01v8      1 0.15 1 ds dsn vss vss}
-    }
-    2 {
-        {MRSTP     pfet_01v8      0.84 0.15 1 rst rst_b vdd vdd}
-        {MRSTN     nfet_01v8      0.42 0.15 1 rst rst_b vss vss}
-        {MUR1AP    pfet_01v8      0.84 0.15 1 rst_d1_m rst vdd vdd}
-        {MUR1AN    nfet_01v8      0.42 0.15 1 rst_d1_m rst vss vss}
-        {CUR1      cap            7 7 1 rst_d1_m - vss -}
-        {MUR1BP    pfet_01v8      0.84 0.15 1 rst_d1 rst_d1_m vdd vdd}
-        {MUR1BN    nfet_01v8      0.42 0.15 1 rst_d1 rst_d1_m vss vss}
-        {MUR2AP    pfet_01v8      0.84 0.15 1 rst_d2_m rst_d1 vdd vdd}
-        {MUR2AN    nfet_01v8      0.42 0.15 1 rst_d2_m rst_d1 vss vss}
-        {CUR2      cap            7 7 1 rst_d2_m - vss -}
-        {MUR2BP    pfet_01v8      0.84 0.15 1 rst_d2 rst_d2_m vdd vdd}
-        {MUR2BN    nfet_01v8      0.42 0.15 1 rst_d2 rst_d2_m vss vss}
-        {MRSTNPA   pfet_01v8      0.84 0.15 1 rst_n rst vdd vdd}
-        {MRSTNPB   pfet_01v8      0.84 0.15 1 rst_n rst_d2 vdd vdd}
-        {MRSTNNA   nfet_01v8      0.84 0.15 1 rst_n rst rst_n_x vss}
-        {MRSTNNB   nfet_01v8      0.84 0.15 1 rst_n_x rst_d2 vss vss}
-        {MP1P      pfet_01v8      0.84 0.15 1 p1 p1_b vdd vdd}
-        {MP1N      nfet_01v8      0.42 0.15 1 p1 p1_b vss vss}
-        {MUP1AP    pfet_01v8      0.84 0.15 1 d1_m p1 vdd vdd}
-        {MUP1AN    nfet_01v8      0.42 0.15 1 d1_m p1 vss vss}
-        {CUP1      cap            5 5 1 d1_m - vss -}
-        {MUP1BP    pfet_01v8      0.84 0.15 1 d1 d1_m vdd vdd}
-        {MUP1BN    nfet_01v8      0.42 0.15 1 d1 d1_m vss vss}
-        {MA1_0PA   pfet_01v8      2 0.15 1 a1n0 d1 vdd vdd}
-        {MA1_0PB   pfet_01v8      2 0.15 1 a1n0 en0 vdd vdd}
-        {MA1_0NA   nfet_01v8      2 0.15 1 a1n0 d1 a1n0_x vss}
-        {MA1_0NB   nfet_01v8      2 0.15 1 a1n0_x en0 vss vss}
-        {MA1_1PA   pfet_01v8      2 0.15 1 a1n1 d1 vdd vdd}
-        {MA1_1PB   pfet_01v8      2 0.15 1 a1n1 en1 vdd vdd}
-        {MA1_1NA   nfet_01v8      2 0.15 1 a1n1 d1 a1n1_x vss}
-        {MA1_1NB   nfet_01v8      2 0.15 1 a1n1_x en1 vss vss}
-        {MA1_2PA   pfet_01v8      2 0.15 1 a1n2 d1 vdd vdd}
-        {MA1_2PB   pfet_01v8      2 0.15 1 a1n2 en2 vdd vdd}
-        {MA1_2NA   nfet_01v8      2 0.15 1 a1n2 d1 a1n2_x vss}
-        {MA1_2NB   nfet_01v8      2 0.15 1 a1n2_x en2 vss vss}
-        {MA1_3PA   pfet_01v8      2 0.15 1 a1n3 d1 vdd vdd}
-        {MA1_3PB   pfet_01v8      2 0.15 1 a1n3 en3 vdd vdd}
-        {MA1_3NA   nfet_01v8      2 0.15 1 a1n3 d1 a1n3_x vss}
-        {MA1_3NB   nfet_01v8      2 0.15 1 a1n3_x en3 vss vss}
-    }
-    3 {
         {MP2P      pfet_01v8      0.84 0.15 1 p2 p2_b vdd vdd}
         {MP2N      nfet_01v8      0.42 0.15 1 p2 p2_b vss vss}
         {MUP2AP    pfet_01v8      0.84 0.15 1 p2_d1_m p2 vdd vdd}
@@ -220,6 +137,90 @@ set rows {
         {MA2N_3PB  pfet_01v8      4 0.15 1 a23 win_b a23_x vdd}
         {MA2N_3NA  nfet_01v8      1 0.15 1 a23 a2n3 vss vss}
         {MA2N_3NB  nfet_01v8      1 0.15 1 a23 win_b vss vss}
+    }
+    2 {
+        {MWBP      pfet_01v8      0.84 0.15 1 win_b win vdd vdd}
+        {MWBN      nfet_01v8      0.42 0.15 1 win_b win vss vss}
+        {MW1P      pfet_01v8      0.84 0.15 1 win_1 win vdd vdd}
+        {MW1N      nfet_01v8      0.42 0.15 1 win_1 win vss vss}
+        {CW1       cap            2.75 2.75 1 win_1 - vss -}
+        {MW2P      pfet_01v8      0.84 0.15 1 win_2 win_1 vdd vdd}
+        {MW2N      nfet_01v8      0.42 0.15 1 win_2 win_1 vss vss}
+        {CW2       cap            2.75 2.75 1 win_2 - vss -}
+        {MSDPA     pfet_01v8      1.68 0.15 1 sd_x win_2 vdd vdd}
+        {MSDNA     nfet_01v8      0.42 0.15 1 sd win_2 vss vss}
+        {MW3P      pfet_01v8      0.84 0.15 1 win_3 win_2 vdd vdd}
+        {MW3N      nfet_01v8      0.42 0.15 1 win_3 win_2 vss vss}
+        {CW3       cap            1.5 1.5 1 win_3 - vss -}
+        {MW4P      pfet_01v8      0.84 0.15 1 win_4 win_3 vdd vdd}
+        {MW4N      nfet_01v8      0.42 0.15 1 win_4 win_3 vss vss}
+        {CW4       cap            1.5 1.5 1 win_4 - vss -}
+        {MW5P      pfet_01v8      0.84 0.15 1 win_5 win_4 vdd vdd}
+        {MW5N      nfet_01v8      0.42 0.15 1 win_5 win_4 vss vss}
+        {MINP      pfet_01v8      2 0.15 1 sin_n win_4 vdd vdd}
+        {MINN      nfet_01v8      1 0.15 1 sin_n win_4 vss vss}
+        {MINPP     pfet_01v8      2 0.15 1 sin_p sin_n vdd vdd}
+        {MINPN     nfet_01v8      1 0.15 1 sin_p sin_n vss vss}
+        {CW5       cap            3 3 1 win_5 - vss -}
+        {MW6P      pfet_01v8      0.84 0.15 1 win_6 win_5 vdd vdd}
+        {MW6N      nfet_01v8      0.42 0.15 1 win_6 win_5 vss vss}
+        {CW6       cap            3 3 1 win_6 - vss -}
+        {MSDPB     pfet_01v8      1.68 0.15 1 sd win_6 sd_x vdd}
+        {MSDNB     nfet_01v8      0.42 0.15 1 sd win_6 vss vss}
+        {MSDNP     pfet_01v8      2 0.15 1 sd_n sd vdd vdd}
+        {MSDNN     nfet_01v8      1 0.15 1 sd_n sd vss vss}
+        {MUSMPAP   pfet_01v8      0.84 0.15 1 smp_d1_m smp vdd vdd}
+        {MUSMPAN   nfet_01v8      0.42 0.15 1 smp_d1_m smp vss vss}
+        {CUSMP     cap            4 4 1 smp_d1_m - vss -}
+        {MUSMPBP   pfet_01v8      0.84 0.15 1 smp_d1 smp_d1_m vdd vdd}
+        {MUSMPBN   nfet_01v8      0.42 0.15 1 smp_d1 smp_d1_m vss vss}
+        {MDSNPA    pfet_01v8      2 0.15 1 dsn smp vdd vdd}
+        {MDSNPB    pfet_01v8      2 0.15 1 dsn smp_d1 vdd vdd}
+        {MDSNNA    nfet_01v8      2 0.15 1 dsn smp dsn_x vss}
+        {MDSNNB    nfet_01v8      2 0.15 1 dsn_x smp_d1 vss vss}
+        {MDSP      pfet_01v8      2 0.15 1 ds dsn vdd vdd}
+        {MDSN      nfet_01v8      1 0.15 1 ds dsn vss vss}
+    }
+    3 {
+        {MRSTP     pfet_01v8      0.84 0.15 1 rst rst_b vdd vdd}
+        {MRSTN     nfet_01v8      0.42 0.15 1 rst rst_b vss vss}
+        {MUR1AP    pfet_01v8      0.84 0.15 1 rst_d1_m rst vdd vdd}
+        {MUR1AN    nfet_01v8      0.42 0.15 1 rst_d1_m rst vss vss}
+        {CUR1      cap            7 7 1 rst_d1_m - vss -}
+        {MUR1BP    pfet_01v8      0.84 0.15 1 rst_d1 rst_d1_m vdd vdd}
+        {MUR1BN    nfet_01v8      0.42 0.15 1 rst_d1 rst_d1_m vss vss}
+        {MUR2AP    pfet_01v8      0.84 0.15 1 rst_d2_m rst_d1 vdd vdd}
+        {MUR2AN    nfet_01v8      0.42 0.15 1 rst_d2_m rst_d1 vss vss}
+        {CUR2      cap            7 7 1 rst_d2_m - vss -}
+        {MUR2BP    pfet_01v8      0.84 0.15 1 rst_d2 rst_d2_m vdd vdd}
+        {MUR2BN    nfet_01v8      0.42 0.15 1 rst_d2 rst_d2_m vss vss}
+        {MRSTNPA   pfet_01v8      0.84 0.15 1 rst_n rst vdd vdd}
+        {MRSTNPB   pfet_01v8      0.84 0.15 1 rst_n rst_d2 vdd vdd}
+        {MRSTNNA   nfet_01v8      0.84 0.15 1 rst_n rst rst_n_x vss}
+        {MRSTNNB   nfet_01v8      0.84 0.15 1 rst_n_x rst_d2 vss vss}
+        {MP1P      pfet_01v8      0.84 0.15 1 p1 p1_b vdd vdd}
+        {MP1N      nfet_01v8      0.42 0.15 1 p1 p1_b vss vss}
+        {MUP1AP    pfet_01v8      0.84 0.15 1 d1_m p1 vdd vdd}
+        {MUP1AN    nfet_01v8      0.42 0.15 1 d1_m p1 vss vss}
+        {CUP1      cap            5 5 1 d1_m - vss -}
+        {MUP1BP    pfet_01v8      0.84 0.15 1 d1 d1_m vdd vdd}
+        {MUP1BN    nfet_01v8      0.42 0.15 1 d1 d1_m vss vss}
+        {MA1_0PA   pfet_01v8      2 0.15 1 a1n0 d1 vdd vdd}
+        {MA1_0PB   pfet_01v8      2 0.15 1 a1n0 en0 vdd vdd}
+        {MA1_0NA   nfet_01v8      2 0.15 1 a1n0 d1 a1n0_x vss}
+        {MA1_0NB   nfet_01v8      2 0.15 1 a1n0_x en0 vss vss}
+        {MA1_1PA   pfet_01v8      2 0.15 1 a1n1 d1 vdd vdd}
+        {MA1_1PB   pfet_01v8      2 0.15 1 a1n1 en1 vdd vdd}
+        {MA1_1NA   nfet_01v8      2 0.15 1 a1n1 d1 a1n1_x vss}
+        {MA1_1NB   nfet_01v8      2 0.15 1 a1n1_x en1 vss vss}
+        {MA1_2PA   pfet_01v8      2 0.15 1 a1n2 d1 vdd vdd}
+        {MA1_2PB   pfet_01v8      2 0.15 1 a1n2 en2 vdd vdd}
+        {MA1_2NA   nfet_01v8      2 0.15 1 a1n2 d1 a1n2_x vss}
+        {MA1_2NB   nfet_01v8      2 0.15 1 a1n2_x en2 vss vss}
+        {MA1_3PA   pfet_01v8      2 0.15 1 a1n3 d1 vdd vdd}
+        {MA1_3PB   pfet_01v8      2 0.15 1 a1n3 en3 vdd vdd}
+        {MA1_3NA   nfet_01v8      2 0.15 1 a1n3 d1 a1n3_x vss}
+        {MA1_3NB   nfet_01v8      2 0.15 1 a1n3_x en3 vss vss}
     }
     4 {
         {MUP3AAP   pfet_01v8      0.84 0.15 1 p3_d1_m p3 vdd vdd}
@@ -334,6 +335,7 @@ foreach {row devices} $rows {
     set gateNets($row) {}
     foreach device $devices {
         lassign $device name model w l nf drain gate source body
+        if {$model eq "at"} continue
         foreach net [list $source $drain $body] {
             if {$net ne "-" && $net ni $sdNets($row)} { lappend sdNets($row) $net }
         }
@@ -342,8 +344,8 @@ foreach {row devices} $rows {
 }
 
 # The supplies, hold and the plates of the feedback array run on metal3 spines right of
-# the rows. Every other net that reaches several rows gets a metal3 riser in one of the
-# lanes kept free of devices across all rows.
+# the rows. Every other net that reaches several rows gets a metal3 riser in a lane kept
+# free of devices over the rows it serves.
 set edgeNets {vss vdd hold}
 for {set i 0} {$i < 4} {incr i} { lappend edgeNets pa$i pb$i }
 set riserNets {}
@@ -357,17 +359,26 @@ foreach {row devices} $rows {
     }
 }
 set riserPitch 1.2
-set lanes {35 85 135 185}
-set laneSlots [expr {[llength $riserNets] / [llength $lanes] + 2}]
-set laneWidth [expr {$laneSlots * $riserPitch}]
 
-# Shift a span [a, b] right until it keeps 1.6 um from every lane
-proc clearOfLanes {a b} {
-    global lanes laneWidth
+# Lanes: left edge, risers, lowest and highest row served
+set lanes {
+    {0   16 0 5}
+    {65  4  0 1}
+    {115 16 0 5}
+    {170 16 0 5}
+    {225 16 0 5}
+}
+
+# Shift a span [a, b] of a row right until it keeps 1.6 um from the lanes over that row
+proc clearOfLanes {row a b} {
+    global lanes riserPitch
     set shift 0.0
     foreach lane $lanes {
-        if {$b + $shift > $lane - 1.6 && $a + $shift < $lane + $laneWidth + 1.6} {
-            set shift [expr {$lane + $laneWidth + 1.6 - $a}]
+        lassign $lane x slots first last
+        if {$row < $first || $row > $last} continue
+        set end [expr {$x + $slots * $riserPitch}]
+        if {$b + $shift > $x - 1.6 && $a + $shift < $end + 1.6} {
+            set shift [expr {$end + 1.6 - $a}]
         }
     }
     return $shift
@@ -399,7 +410,7 @@ proc device {row name model w l nf x y nets} {
         set sx [expr {$ox + ($i - $nf / 2.0) * $pitch}]
         set vy [expr {$bottom + 0.23}]
         via1 $sx $vy
-        lappend sdDrops($row) [list [expr {$i % 2 ? $drain : $source}] $sx $vy]
+        lappend sdDrops($row) [list [expr {$i % 2 ? $drain : $source}] $sx $vy [expr {$bottom + $w}]]
     }
 
     # Gate fingers joined at the top
@@ -424,7 +435,7 @@ proc device {row name model w l nf x y nets} {
     # Body through the guard ring corner
     square mcon $x $y 0.085
     via1 $x $y
-    lappend sdDrops($row) [list $body $x $y]
+    lappend sdDrops($row) [list $body $x $y {}]
 
     return [list [expr {$x2 * $unit}] $padY]
 }
@@ -449,18 +460,19 @@ proc capacitor {row name size x y top bottom} {
     via3 $stack $oy
     via2 $stack $oy
     square metal3 $stack $oy 0.25
-    lappend sdDrops($row) [list $top $stack $oy]
+    lappend sdDrops($row) [list $top $stack $oy $oy]
 
     set strip [expr {$ox + $size / 2.0 + 0.67}]
     set low [expr {$oy - $size / 2.0 + 0.25}]
     via2 $strip $low
-    lappend sdDrops($row) [list $bottom $strip $low]
+    lappend sdDrops($row) [list $bottom $strip $low {}]
 
     return [list [expr {$x + ($x2 - $x1) * $unit}] [expr {$y + ($y2 - $y1) * $unit}]]
 }
 
 # Rows, each between its source-drain channel below and its gate channel above. A net
-# that a row both drives and uses crosses the row on a metal3 jumper in the gap after its driver.
+# that a row both drives and uses runs on the row's local track just above the devices
+# where it can, else it crosses the row on a metal3 jumper in the gap after its driver.
 set y 0.0
 set rowRight 0.0
 foreach {row devices} $rows {
@@ -468,17 +480,38 @@ foreach {row devices} $rows {
     set base [expr {$sdY($row) + [llength $sdNets($row)] * $trackPitch + 0.6}]
     set x 1.0
     set top $base
+    set previous {}
     foreach device $devices {
         lassign $device name model w l nf drain gate source body
+        if {$model eq "at"} {
+            set x [expr {max($x, $w)}]
+            continue
+        }
         if {$model eq "cap"} {
-            set x [expr {$x + [clearOfLanes [expr {$x + 0.4}] [expr {$x + 4.3 + $w}]]}]
+            set x [expr {$x + [clearOfLanes $row [expr {$x + 0.4}] [expr {$x + 4.3 + $w}]]}]
             lassign [capacitor $row $name $w [expr {$x + 2.4}] $base $drain $source] right high
+            set previous {}
         } else {
             set pitch [expr {$nf > 1 && $l < 0.26 ? 0.48 : $l + 0.29}]
-            set x [expr {$x + [clearOfLanes [expr {$x - 0.3}] [expr {$x + $nf * $pitch + 2.34}]]}]
+            set x [expr {$x + [clearOfLanes $row [expr {$x - 0.3}] [expr {$x + $nf * $pitch + 2.34}]]}]
             lassign [device $row $name $model $w $l $nf $x $base [list $drain $gate $source $body]] right high
             if {$drain in $gateNets($row) && ![info exists jumper($row,$drain)]} {
                 set jumper($row,$drain) [expr {$right + 0.85}]
+            }
+
+            # Neighbours on one gate net share the first one's gate drop through a metal1 strap
+            lassign [lindex $gateDrops($row) end] unused padX padY
+            if {$nf == 1 && [llength $previous] && [lindex $previous 0] eq $gate} {
+                lassign $previous unused firstX firstY gap
+                hwire metal1 $firstX $gap $firstY 0.23
+                vwire metal1 $gap [expr {min($firstY, $padY) - 0.115}] [expr {max($firstY, $padY) + 0.115}] 0.23
+                hwire metal1 $gap $padX $padY 0.23
+                set gateDrops($row) [lrange $gateDrops($row) 0 end-1]
+                set previous {}
+            } elseif {$nf == 1} {
+                set previous [list $gate $padX $padY [expr {$right + 0.85}]]
+            } else {
+                set previous {}
             }
         }
         set top [expr {max($top, $high)}]
@@ -486,14 +519,62 @@ foreach {row devices} $rows {
     }
     foreach net $gateNets($row) {
         if {$net in $sdNets($row) && ![info exists jumper($row,$net)]} {
-            set x [expr {$x + [clearOfLanes [expr {$x - 0.3}] [expr {$x + 0.3}]]}]
+            set x [expr {$x + [clearOfLanes $row [expr {$x - 0.3}] [expr {$x + 0.3}]]}]
             set jumper($row,$net) $x
             set x [expr {$x + 1.7}]
         }
     }
     set rowRight [expr {max($rowRight, $x)}]
-    set gateY($row) [expr {$top + 1.0}]
+    set localY($row) [expr {$top + 0.7}]
+    set gateY($row) [expr {$localY($row) + 1.0}]
     set y [expr {$gateY($row) + [llength $gateNets($row)] * $trackPitch + 0.6}]
+}
+
+# Local tracks: drains rise on metal2 from their stripe vias, gates from a metal1 stub left
+# of their contact. Short nets go first, and a net that would overlap one already on the
+# track keeps its channel trunks.
+foreach {row devices} $rows {
+    set candidates {}
+    foreach net $gateNets($row) {
+        if {$net ni $sdNets($row) || $net in $riserNets || $net in $edgeNets} continue
+        set xs {}
+        foreach drop $sdDrops($row) {
+            if {[lindex $drop 0] eq $net} { lappend xs [lindex $drop 1] }
+        }
+        foreach drop $gateDrops($row) {
+            if {[lindex $drop 0] eq $net} { lappend xs [expr {[lindex $drop 1] - 0.45}] }
+        }
+        lappend candidates [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+    }
+    set local($row) {}
+    set taken {}
+    foreach candidate [lsort -command {apply {{a b} {
+            expr {[lindex $a 2] - [lindex $a 1] < [lindex $b 2] - [lindex $b 1] ? -1 : 1}}}} $candidates] {
+        lassign $candidate net left right
+        set free 1
+        foreach span $taken {
+            if {$left < [lindex $span 1] + 0.2 && $right > [lindex $span 0] - 0.2} { set free 0 }
+        }
+        if {!$free} continue
+        lappend taken [list $left $right]
+        lappend local($row) $net
+        set ty $localY($row)
+        hwire metal2 $left $right $ty $trunkWidth
+        set trunk($net) [list metal2 $left $ty]
+        foreach drop $sdDrops($row) {
+            lassign $drop dropNet dx dy high
+            if {$dropNet ne $net} continue
+            vwire metal2 $dx [expr {$dy - 0.16}] [expr {$ty + 0.16}] 0.26
+        }
+        foreach drop $gateDrops($row) {
+            lassign $drop dropNet dx dy
+            if {$dropNet ne $net} continue
+            set gx [expr {$dx - 0.45}]
+            hwire metal1 $gx $dx $dy 0.23
+            vwire metal1 $gx [expr {$dy - 0.115}] [expr {$ty + 0.16}] 0.26
+            via1 $gx $ty
+        }
+    }
 }
 
 set spineX0 [expr {$rowRight + 2.0}]
@@ -504,20 +585,29 @@ foreach net $edgeNets {
 }
 set spineRight [expr {$spineX0 + $k * $spinePitch}]
 
-# Each riser goes to the lane nearest the middle of its drops, or the next one with room
-foreach lane $lanes { set used($lane) 0 }
+# Each riser goes to the lane nearest the middle of the drops it joins among those that
+# serve its rows and have room
+foreach lane $lanes { set used([lindex $lane 0]) 0 }
 foreach net $riserNets {
     set xs {}
+    set low 99
+    set high -1
     foreach {row devices} $rows {
-        foreach drop [concat $sdDrops($row) $gateDrops($row)] {
-            if {[lindex $drop 0] eq $net} { lappend xs [lindex $drop 1] }
+        set drops $sdDrops($row)
+        if {![info exists jumper($row,$net)]} { lappend drops {*}$gateDrops($row) }
+        foreach drop $drops {
+            if {[lindex $drop 0] ne $net} continue
+            lappend xs [lindex $drop 1]
+            set low [expr {min($low, $row)}]
+            set high [expr {max($high, $row)}]
         }
     }
     set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set choice {}
     foreach lane [lsort -command [list apply {{m a b} {
-        expr {abs($a - $m) < abs($b - $m) ? -1 : 1}}} $middle] $lanes] {
-        if {$used($lane) < $laneSlots} { set choice $lane; break }
+        expr {abs([lindex $a 0] - $m) < abs([lindex $b 0] - $m) ? -1 : 1}}} $middle] $lanes] {
+        lassign $lane x slots first last
+        if {$low >= $first && $high <= $last && $used($x) < $slots} { set choice $x; break }
     }
     set spineX($net) [expr {$choice + 0.6 + $used($choice) * $riserPitch}]
     incr used($choice)
@@ -539,10 +629,29 @@ foreach {row devices} $rows {
     foreach {channel layer dropLayer} {sd metal1 metal2 gate metal2 metal1} {
         set nets [expr {$channel eq "sd" ? $sdNets($row) : $gateNets($row)}]
         set drops [expr {$channel eq "sd" ? $sdDrops($row) : $gateDrops($row)}]
+        set nets [lmap net $nets { expr {$net in $local($row) ? [continue] : $net} }]
         set y0 [expr {$channel eq "sd" ? $sdY($row) : $gateY($row)}]
+
+        # The shortest trunks take the tracks next to the devices
+        set spans {}
+        foreach net $nets {
+            set xs {}
+            foreach drop $drops {
+                if {[lindex $drop 0] eq $net} { lappend xs [lindex $drop 1] }
+            }
+            if {[info exists jumper($row,$net)]} { lappend xs $jumper($row,$net) }
+            if {[info exists spineX($net)] && !([info exists jumper($row,$net)] && $channel eq "gate")} {
+                lappend xs $spineX($net)
+            }
+            lappend spans [list $net [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
+        }
+        set nets {}
+        foreach span [lsort -real -index 1 $spans] { lappend nets [lindex $span 0] }
+        set count [llength $nets]
+
         set k 0
         foreach net $nets {
-            set ty [expr {$y0 + $k * $trackPitch}]
+            set ty [expr {$channel eq "sd" ? $y0 + ($count - 1 - $k) * $trackPitch : $y0 + $k * $trackPitch}]
             set xs {}
             foreach drop $drops {
                 lassign $drop dropNet dx dy
