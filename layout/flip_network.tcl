@@ -346,8 +346,10 @@ foreach {row devices} $rows {
 # The supplies, hold and the plates of the feedback array run on metal3 spines right of
 # the rows. Every other net that reaches several rows gets a metal3 riser in a lane kept
 # free of devices over the rows it serves.
-set edgeNets {vss vdd hold}
-for {set i 0} {$i < 4} {incr i} { lappend edgeNets pa$i pb$i }
+set edgeNets {vss vdd hold pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3}
+
+# Plate B keeps an empty track or spine pitch to either side, so its parasitic stays small
+set quiet {pb0 pb1 pb2 pb3}
 set riserNets {}
 foreach {row devices} $rows {
     foreach net [concat $sdNets($row) $gateNets($row)] {
@@ -477,7 +479,8 @@ set y 0.0
 set rowRight 0.0
 foreach {row devices} $rows {
     set sdY($row) [expr {$y + 0.5}]
-    set base [expr {$sdY($row) + [llength $sdNets($row)] * $trackPitch + 0.6}]
+    set spacers [llength [lmap net $sdNets($row) { expr {$net in $quiet ? $net : [continue]} }]]
+    set base [expr {$sdY($row) + ([llength $sdNets($row)] + 2 * $spacers) * $trackPitch + 0.6}]
     set x 1.0
     set top $base
     set previous {}
@@ -580,8 +583,10 @@ foreach {row devices} $rows {
 set spineX0 [expr {$rowRight + 2.0}]
 set k 0
 foreach net $edgeNets {
+    if {$net in $quiet} { incr k }
     set spineX($net) [expr {$spineX0 + $k * $spinePitch}]
     incr k
+    if {$net in $quiet} { incr k }
 }
 set spineRight [expr {$spineX0 + $k * $spinePitch}]
 
@@ -632,7 +637,7 @@ foreach {row devices} $rows {
         set nets [lmap net $nets { expr {$net in $local($row) ? [continue] : $net} }]
         set y0 [expr {$channel eq "sd" ? $sdY($row) : $gateY($row)}]
 
-        # The shortest trunks take the tracks next to the devices
+        # Plate B and then the shortest trunks take the tracks next to the devices
         set spans {}
         foreach net $nets {
             set xs {}
@@ -643,14 +648,16 @@ foreach {row devices} $rows {
             if {[info exists spineX($net)] && !([info exists jumper($row,$net)] && $channel eq "gate")} {
                 lappend xs $spineX($net)
             }
-            lappend spans [list $net [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
+            set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+            lappend spans [list $net [expr {$net in $quiet ? $span - 1e6 : $span}]]
         }
         set nets {}
         foreach span [lsort -real -index 1 $spans] { lappend nets [lindex $span 0] }
-        set count [llength $nets]
+        set count [expr {[llength $nets] + 2 * [llength [lmap net $nets { expr {$net in $quiet ? $net : [continue]} }]]}]
 
         set k 0
         foreach net $nets {
+            if {$net in $quiet} { incr k }
             set ty [expr {$channel eq "sd" ? $y0 + ($count - 1 - $k) * $trackPitch : $y0 + $k * $trackPitch}]
             set xs {}
             foreach drop $drops {
@@ -684,6 +691,7 @@ foreach {row devices} $rows {
             hwire $layer $left $right $ty $trunkWidth
             set trunk($net) [list $layer $left $ty]
             incr k
+            if {$net in $quiet} { incr k }
         }
     }
 }
@@ -791,6 +799,37 @@ vwire metal4 $rail [expr {$railLow - 0.24}] [expr {$railHigh + 0.24}] 0.6
 foreach net [concat $edgeNets $riserNets] {
     vwire metal3 $spineX($net) [expr {$spineLow($net) - 0.2}] [expr {$spineHigh($net) + 0.2}] $spineWidth
 }
+
+# Guard rings: a p-tap ring on vss around the block and an n-tap ring in its own n-well
+# on vdd around that, each reached from its supply spine through a via stack
+proc ring {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    hwire $layer [expr {$x1 - $half}] [expr {$x2 + $half}] $y1 $width
+    hwire $layer [expr {$x1 - $half}] [expr {$x2 + $half}] $y2 $width
+    vwire $layer $x1 [expr {$y1 - $half}] [expr {$y2 + $half}] $width
+    vwire $layer $x2 [expr {$y1 - $half}] [expr {$y2 + $half}] $width
+}
+
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+select clear
+foreach {net margin well tap contact} {vss 2.0 {} psubdiff psubdiffcont vdd 4.0 nwell nsubdiff nsubdiffcont} {
+    set left [expr {$x1 * $unit - $margin}]
+    set bottom [expr {$y1 * $unit - $margin}]
+    set right [expr {$x2 * $unit + $margin}]
+    set top [expr {$y2 * $unit + $margin}]
+    if {$well ne ""} { ring $well $left $bottom $right $top 1.6 }
+    ring $tap $left $bottom $right $top 0.6
+    ring $contact $left $bottom $right $top 0.17
+    ring locali $left $bottom $right $top 0.33
+    ring mcon $left $bottom $right $top 0.17
+    ring metal1 $left $bottom $right $top 0.4
+    via1 $spineX($net) $bottom
+    via2 $spineX($net) $bottom
+    spineReach $net $bottom
+}
+vwire metal3 $spineX(vss) [expr {$spineLow(vss) - 0.2}] [expr {$spineHigh(vss) + 0.2}] $spineWidth
+vwire metal3 $spineX(vdd) [expr {$spineLow(vdd) - 0.2}] [expr {$spineHigh(vdd) + 0.2}] $spineWidth
 
 # Ports and probed nets
 foreach net {iin sum out dump hold g0 g1 g2 g3 cal win rst_b p1_b p2_b p3 p4 smp vdd vss
