@@ -52,7 +52,8 @@ proc vwire {layer x y1 y2 width} {
 
 # Devices by row: name, model, finger width, length, fingers, drain, gate, source, body.
 # A delay capacitor (model cap) gives its size twice, its top plate as drain and its
-# metal3 bottom plate as source; an entry "at" moves the next device right to x = w. Row 0 holds the switches, the rows above the drivers by phase.
+# metal3 bottom plate as source; an entry "at" moves the next device right to x = w, and
+# an entry "plate" keeps a slot for the via stack of capacitor plate w. Row 0 holds the switches, the rows above the drivers by phase.
 set rows {
     0 {
         {MSRST     pfet_01v8_lvt  12 0.35 1 out rst_n sum sum}
@@ -66,30 +67,38 @@ set rows {
         {MSADDBP   pfet_01v8_lvt  0.84 0.35 1 cb d2n out vdd}
         {-         at 100}
         {MSIN      pfet_01v8_lvt  5 0.35 2 iin sin_n sum sum}
-        {MS1_0     pfet_01v8_lvt  5.5 0.35 4 pa0 a1n0 sum sum}
-        {MS4N_0    nfet_01v8_lvt  3 0.15 4 pa0 a40 out vss}
-        {MS4P_0    pfet_01v8_lvt  4 0.35 4 pa0 a4n0 out vdd}
-        {MS2N_0    nfet_01v8_lvt  3 0.15 4 pb0 a20 out vss}
-        {MS2P_0    pfet_01v8_lvt  4 0.35 4 pb0 a2n0 out vdd}
+        {-         plate pb0}
         {MS3_0     pfet_01v8_lvt  5.5 0.35 4 pb0 a3n0 sum sum}
-        {MS1_1     pfet_01v8_lvt  5.5 0.35 4 pa1 a1n1 sum sum}
-        {MS4N_1    nfet_01v8_lvt  3 0.15 4 pa1 a41 out vss}
-        {MS4P_1    pfet_01v8_lvt  4 0.35 4 pa1 a4n1 out vdd}
-        {MS2N_1    nfet_01v8_lvt  3 0.15 4 pb1 a21 out vss}
-        {MS2P_1    pfet_01v8_lvt  4 0.35 4 pb1 a2n1 out vdd}
+        {MS2P_0    pfet_01v8_lvt  4 0.35 4 pb0 a2n0 out vdd}
+        {MS2N_0    nfet_01v8_lvt  3 0.15 4 pb0 a20 out vss}
+        {MS4P_0    pfet_01v8_lvt  4 0.35 4 pa0 a4n0 out vdd}
+        {MS4N_0    nfet_01v8_lvt  3 0.15 4 pa0 a40 out vss}
+        {MS1_0     pfet_01v8_lvt  5.5 0.35 4 pa0 a1n0 sum sum}
+        {-         plate pa0}
+        {-         plate pb1}
         {MS3_1     pfet_01v8_lvt  5.5 0.35 4 pb1 a3n1 sum sum}
-        {MS1_2     pfet_01v8_lvt  5.5 0.35 4 pa2 a1n2 sum sum}
-        {MS4N_2    nfet_01v8_lvt  3 0.15 4 pa2 a42 out vss}
-        {MS4P_2    pfet_01v8_lvt  4 0.35 4 pa2 a4n2 out vdd}
-        {MS2N_2    nfet_01v8_lvt  3 0.15 4 pb2 a22 out vss}
-        {MS2P_2    pfet_01v8_lvt  4 0.35 4 pb2 a2n2 out vdd}
+        {MS2P_1    pfet_01v8_lvt  4 0.35 4 pb1 a2n1 out vdd}
+        {MS2N_1    nfet_01v8_lvt  3 0.15 4 pb1 a21 out vss}
+        {MS4P_1    pfet_01v8_lvt  4 0.35 4 pa1 a4n1 out vdd}
+        {MS4N_1    nfet_01v8_lvt  3 0.15 4 pa1 a41 out vss}
+        {MS1_1     pfet_01v8_lvt  5.5 0.35 4 pa1 a1n1 sum sum}
+        {-         plate pa1}
+        {-         plate pb2}
         {MS3_2     pfet_01v8_lvt  5.5 0.35 4 pb2 a3n2 sum sum}
-        {MS1_3     pfet_01v8_lvt  5.5 0.35 4 pa3 a1n3 sum sum}
-        {MS4N_3    nfet_01v8_lvt  3 0.15 4 pa3 a43 out vss}
-        {MS4P_3    pfet_01v8_lvt  4 0.35 4 pa3 a4n3 out vdd}
-        {MS2N_3    nfet_01v8_lvt  3 0.15 4 pb3 a23 out vss}
-        {MS2P_3    pfet_01v8_lvt  4 0.35 4 pb3 a2n3 out vdd}
+        {MS2P_2    pfet_01v8_lvt  4 0.35 4 pb2 a2n2 out vdd}
+        {MS2N_2    nfet_01v8_lvt  3 0.15 4 pb2 a22 out vss}
+        {MS4P_2    pfet_01v8_lvt  4 0.35 4 pa2 a4n2 out vdd}
+        {MS4N_2    nfet_01v8_lvt  3 0.15 4 pa2 a42 out vss}
+        {MS1_2     pfet_01v8_lvt  5.5 0.35 4 pa2 a1n2 sum sum}
+        {-         plate pa2}
+        {-         plate pb3}
         {MS3_3     pfet_01v8_lvt  5.5 0.35 4 pb3 a3n3 sum sum}
+        {MS2P_3    pfet_01v8_lvt  4 0.35 4 pb3 a2n3 out vdd}
+        {MS2N_3    nfet_01v8_lvt  3 0.15 4 pb3 a23 out vss}
+        {MS4P_3    pfet_01v8_lvt  4 0.35 4 pa3 a4n3 out vdd}
+        {MS4N_3    nfet_01v8_lvt  3 0.15 4 pa3 a43 out vss}
+        {MS1_3     pfet_01v8_lvt  5.5 0.35 4 pa3 a1n3 sum sum}
+        {-         plate pa3}
     }
     1 {
         {MP2P      pfet_01v8      0.84 0.15 1 p2 p2_b vdd vdd}
@@ -335,7 +344,7 @@ foreach {row devices} $rows {
     set gateNets($row) {}
     foreach device $devices {
         lassign $device name model w l nf drain gate source body
-        if {$model eq "at"} continue
+        if {$model in {at plate}} continue
         foreach net [list $source $drain $body] {
             if {$net ne "-" && $net ni $sdNets($row)} { lappend sdNets($row) $net }
         }
@@ -343,10 +352,10 @@ foreach {row devices} $rows {
     }
 }
 
-# The supplies, hold and the plates of the feedback array run on metal3 spines right of
-# the rows. Every other net that reaches several rows gets a metal3 riser in a lane kept
+# The supplies and hold run on metal3 spines right of the rows. Every other net that reaches several rows gets a metal3 riser in a lane kept
 # free of devices over the rows it serves.
-set edgeNets {vss vdd hold pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3}
+set edgeNets {vss vdd hold}
+set plateNets {pb0 pa0 pb1 pa1 pb2 pa2 pb3 pa3}
 
 # Plate B keeps an empty track or spine pitch to either side, so its parasitic stays small
 set quiet {pb0 pb1 pb2 pb3}
@@ -490,6 +499,13 @@ foreach {row devices} $rows {
             set x [expr {max($x, $w)}]
             continue
         }
+        if {$model eq "plate"} {
+            set x [expr {$x + [clearOfLanes $row [expr {$x - 0.3}] [expr {$x + 1.3}]]}]
+            set spineX($w) [expr {$x + 0.3}]
+            set x [expr {$x + 1.3}]
+            set previous {}
+            continue
+        }
         if {$model eq "cap"} {
             set x [expr {$x + [clearOfLanes $row [expr {$x + 0.4}] [expr {$x + 4.3 + $w}]]}]
             lassign [capacitor $row $name $w [expr {$x + 2.4}] $base $drain $source] right high
@@ -618,7 +634,7 @@ foreach net $riserNets {
     incr used($choice)
 }
 
-foreach net [concat $edgeNets $riserNets] {
+foreach net [concat $edgeNets $riserNets $plateNets] {
     set spineLow($net) 1e9
     set spineHigh($net) -1e9
 }
@@ -696,107 +712,103 @@ foreach {row devices} $rows {
     }
 }
 
-# Feedback capacitors: C_f0..C_f3 in the middle column of a 3 x 6 array of equal
-# units, the others dummies with both plates on vss
+# Feedback capacitors: C_f0..C_f3 in the middle row of a 6 x 3 array of equal units under
+# their switches, the others dummies with both plates on vss. Each plate leaves through a
+# column gap and steps right on metal4 to its via stack in row 0, the leftmost on the
+# highest step, so no two wires cross.
 set unitSize 28.15
 set arrayPitchX 33.0
 set arrayPitchY 32.0
-set arrayX [expr {$spineRight + 4.0}]
-set arrayY 0.0
-set arrayHalf 15.01
-for {set c 0} {$c < 3} {incr c} {
-    for {set r 0} {$r < 6} {incr r} {
-        set cx [expr {$arrayX + $arrayHalf + $c * $arrayPitchX}]
-        set cy [expr {$arrayY + $arrayHalf + $r * $arrayPitchY}]
-        set core [expr {$c == 1 && $r >= 1 && $r <= 4}]
-        set name [expr {$core ? "CF[expr {$r - 1}]" : "CD${c}_$r"}]
+set stepPitch 2.0
+set arrayTop [expr {-2.5 - [llength $plateNets] * $stepPitch}]
+set arrayX [expr {$spineX(pb0) - 15.005 - 16.5 - 0.75 - 1.0}]
+proc unitX {c} { global arrayX arrayPitchX; expr {$arrayX + 15.005 + $c * $arrayPitchX} }
+proc unitY {r} { global arrayTop arrayPitchY; expr {$arrayTop - 14.275 - (2 - $r) * $arrayPitchY} }
+
+for {set c 0} {$c < 6} {incr c} {
+    for {set r 0} {$r < 3} {incr r} {
+        set cx [unitX $c]
+        set cy [unitY $r]
+        set core [expr {$r == 1 && $c >= 1 && $c <= 4}]
+        set name [expr {$core ? "CF[expr {$c - 1}]" : "CD${c}_$r"}]
         box [expr {$cx - 10}]um [expr {$cy - 10}]um [expr {$cx - 10}]um [expr {$cy - 10}]um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $unitSize l $unitSize
         select cell $name
         lassign [select bbox] x1 y1 x2 y2
-        set mx [expr {$cx - ($x1 + $x2) / 2.0 * $unit}]
-        set my [expr {$cy - ($y1 + $y2) / 2.0 * $unit}]
-        move e [grid $mx]um
-        move n [grid $my]um
+        move e [grid [expr {$cx - ($x1 + $x2) / 2.0 * $unit}]]um
+        move n [grid [expr {$cy - ($y1 + $y2) / 2.0 * $unit}]]um
         select clear
-        set strip [expr {$cx + 14.745}]
-        if {$core} {
-            set i [expr {$r - 1}]
-            set gap [expr {$cy + $arrayPitchY / 2.0}]
-            vwire metal4 [expr {$cx - 5.0}] [expr {$cy + 10.0}] [expr {$gap - 0.35}] 0.5
-            hwire metal4 $spineX(pb$i) [expr {$cx - 4.75}] [expr {$gap - 0.6}] 0.5
-            vwire metal4 $strip [expr {$cy + 10.0}] [expr {$gap + 0.85}] 0.48
-            hwire metal4 $spineX(pa$i) [expr {$strip + 0.24}] [expr {$gap + 0.6}] 0.5
-            via3 $spineX(pb$i) [expr {$gap - 0.6}]
-            via3 $spineX(pa$i) [expr {$gap + 0.6}]
-            spineReach pb$i [expr {$gap - 0.6}]
-            spineReach pa$i [expr {$gap + 0.6}]
-        } else {
+        if {!$core} {
             rect metal4 [expr {$cx + 12.9}] [expr {$cy - 1.0}] [expr {$cx + 14.6}] [expr {$cy + 1.0}]
         }
     }
 }
 
-# Dummies joined on metal3 into one ring
-for {set r 0} {$r < 5} {incr r} {
-    foreach c {0 2} {
-        set cx [expr {$arrayX + $arrayHalf + $c * $arrayPitchX}]
-        set cy [expr {$arrayY + $arrayHalf + $r * $arrayPitchY}]
-        vwire metal3 [expr {$cx - 10.0}] [expr {$cy + 14.0}] [expr {$cy + $arrayPitchY - 14.0}] 2.0
-    }
-}
-foreach r {0 5} {
-    set cy [expr {$arrayY + $arrayHalf + $r * $arrayPitchY}]
-    for {set c 0} {$c < 2} {incr c} {
-        set cx [expr {$arrayX + $arrayHalf + $c * $arrayPitchX}]
-        hwire metal3 [expr {$cx + 14.9}] [expr {$cx + $arrayPitchX - 14.9}] $cy 2.0
-    }
-}
-set cy [expr {$arrayY + $arrayHalf}]
-hwire metal4 $spineX(vss) [expr {$arrayX + $arrayHalf - 5.0}] $cy 1.0
-via3 $spineX(vss) $cy
-spineReach vss $cy
-
-# Hold capacitor above the array, its top plate wired left to the hold spine and its
-# bottom plate to a vss rail on metal4
-set rail [expr {$arrayX + 2 * $arrayPitchX + 2 * $arrayHalf + 2.0}]
-set railLow [expr {$arrayY + $arrayHalf + 5 * $arrayPitchY}]
-set strip [expr {$arrayX + $arrayHalf + 2 * $arrayPitchX + 14.745}]
-hwire metal4 $strip $rail $railLow 0.48
-set y [expr {$arrayY + 6 * $arrayPitchY + 2.0}]
-foreach capacitor {{CHOLD 22.2 hold vss}} {
-    lassign $capacitor name size topNet bottomNet
-    box ${arrayX}um ${y}um ${arrayX}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size wmin 1 lmin 1
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    set mx [expr {$arrayX - $x1 * $unit}]
-    set my [expr {$y - $y1 * $unit}]
-    move e [grid $mx]um
-    move n [grid $my]um
-    select clear
-    set cx [expr {$arrayX + ($x2 - $x1) / 2.0 * $unit}]
-    set cy [expr {$y + ($y2 - $y1) / 2.0 * $unit}]
-    set strip [expr {$cx + $size / 2.0 + 0.67}]
-    hwire metal4 $spineX($topNet) [expr {$cx - 0.73}] $cy 0.5
-    via3 $spineX($topNet) $cy
-    spineReach $topNet $cy
-    if {$bottomNet eq "vss"} {
-        hwire metal4 $strip $rail $cy 0.48
-        set railHigh $cy
+set above [expr {[unitY 1] + $arrayPitchY / 2.0}]
+set k 0
+foreach net $plateNets {
+    set i [string index $net 2]
+    set cx [unitX [expr {$i + 1}]]
+    set cy [unitY 1]
+    set step [expr {$arrayTop + 1.5 + ([llength $plateNets] - 1 - $k) * $stepPitch}]
+    set target $spineX($net)
+    if {[string match pb* $net]} {
+        set gx [expr {$cx - $arrayPitchX / 2.0 + 0.75}]
+        vwire metal4 [expr {$cx - 5.0}] [expr {$cy + 5.0}] [expr {$above + 0.25}] 0.5
+        hwire metal4 [expr {$gx - 0.25}] [expr {$cx - 4.75}] $above 0.5
     } else {
-        set above [expr {$cy + $size / 2.0 + 1.2}]
-        vwire metal4 $strip $cy [expr {$above + 0.25}] 0.48
-        hwire metal4 $spineX($bottomNet) [expr {$strip + 0.24}] $above 0.5
-        via3 $spineX($bottomNet) $above
-        spineReach $bottomNet $above
+        set gx [expr {$cx + $arrayPitchX / 2.0 - 0.75}]
+        set strip [expr {$cx + 14.745}]
+        vwire metal4 $strip [expr {$cy + 5.0}] [expr {$above + 0.25}] 0.48
+        hwire metal4 [expr {$strip - 0.24}] [expr {$gx + 0.25}] $above 0.5
     }
-    set y [expr {$y + ($y2 - $y1) * $unit + 3.0}]
+    if {$target < $gx} { error "plate $net would step left" }
+    set ty [lindex $trunk($net) 2]
+    vwire metal4 $gx [expr {$above - 0.25}] [expr {$step + 0.25}] 0.5
+    hwire metal4 [expr {$gx - 0.25}] [expr {$target + 0.25}] $step 0.5
+    vwire metal4 $target [expr {$step - 0.25}] $ty 0.5
+    via3 $target $ty
+    square metal3 $target $ty 0.3
+    incr k
 }
-vwire metal4 $rail [expr {$railLow - 0.24}] [expr {$railHigh + 0.24}] 0.6
 
-# Spines and risers
-foreach net [concat $edgeNets $riserNets] {
+# Dummies joined on metal3 into one ring, tied to the p-tap guard ring below
+for {set c 0} {$c < 5} {incr c} {
+    foreach r {0 2} {
+        hwire metal3 [expr {[unitX $c] + 14.9}] [expr {[unitX [expr {$c + 1}]] - 14.9}] [expr {[unitY $r] - 10.0}] 2.0
+    }
+}
+foreach c {0 5} {
+    foreach r {0 1} {
+        vwire metal3 [unitX $c] [expr {[unitY $r] + 14.0}] [expr {[unitY [expr {$r + 1}]] - 14.0}] 2.0
+    }
+}
+
+# Hold capacitor right of the spines, both plates wired to their spines on metal4
+set name CHOLD
+set size 22.2
+set x [expr {$spineRight + 4.0}]
+box ${x}um 0um ${x}um 0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+select cell $name
+lassign [select bbox] x1 y1 x2 y2
+move e [grid [expr {$x - $x1 * $unit}]]um
+move n [grid [expr {0.0 - $y1 * $unit}]]um
+select clear
+set cx [expr {$x + ($x2 - $x1) / 2.0 * $unit}]
+set cy [expr {($y2 - $y1) / 2.0 * $unit}]
+set strip [expr {$cx + $size / 2.0 + 0.67}]
+hwire metal4 $spineX(hold) [expr {$cx - 0.73}] $cy 0.5
+via3 $spineX(hold) $cy
+spineReach hold $cy
+set over [expr {$cy + $size / 2.0 + 1.2}]
+vwire metal4 $strip $cy [expr {$over + 0.25}] 0.48
+hwire metal4 $spineX(vss) [expr {$strip + 0.24}] $over 0.5
+via3 $spineX(vss) $over
+spineReach vss $over
+
+# Spines, risers and the pads of the plate stacks
+foreach net [concat $edgeNets $riserNets $plateNets] {
     vwire metal3 $spineX($net) [expr {$spineLow($net) - 0.2}] [expr {$spineHigh($net) + 0.2}] $spineWidth
 }
 
@@ -829,6 +841,10 @@ foreach {net margin well tap contact} {vss 2.0 {} psubdiff psubdiffcont vdd 4.0 
     spineReach $net $bottom
 }
 vwire metal3 $spineX(vss) [expr {$spineLow(vss) - 0.2}] [expr {$spineHigh(vss) + 0.2}] $spineWidth
+set ringY [expr {$y1 * $unit - 2.0}]
+vwire metal3 [unitX 0] $ringY [expr {[unitY 0] - 13.0}] 2.0
+via2 [unitX 0] $ringY
+via1 [unitX 0] $ringY
 vwire metal3 $spineX(vdd) [expr {$spineLow(vdd) - 0.2}] [expr {$spineHigh(vdd) + 0.2}] $spineWidth
 
 # Ports and probed nets
