@@ -59,6 +59,7 @@ set rows {
         {MSRST     pfet_01v8_lvt  12 0.35 1 out rst_n sum sum}
         {MSSMPN    nfet_01v8_lvt  4 0.15 4 out ds hold vss}
         {MSSMPP    pfet_01v8_lvt  5 0.35 4 out dsn hold vdd}
+        {-         plate hold}
         {MSDUMP    pfet_01v8_lvt  4 0.35 2 iin sd_n dump dump}
         {MSIND     pfet_01v8_lvt  5 0.35 1 sum sin_p sum sum}
         {MSADDA    pfet_01v8_lvt  1 0.35 1 ca d2n sum sum}
@@ -352,9 +353,9 @@ foreach {row devices} $rows {
     }
 }
 
-# The supplies and hold run on metal3 spines right of the rows. Every other net that reaches several rows gets a metal3 riser in a lane kept
+# The supplies run on metal3 spines right of the rows. Every other net that reaches several rows gets a metal3 riser in a lane kept
 # free of devices over the rows it serves.
-set edgeNets {vss vdd hold}
+set edgeNets {vss vdd}
 set plateNets {pb0 pa0 pb1 pa1 pb2 pa2 pb3 pa3}
 
 # Plate B keeps an empty track or spine pitch to either side, so its parasitic stays small
@@ -634,7 +635,7 @@ foreach net $riserNets {
     incr used($choice)
 }
 
-foreach net [concat $edgeNets $riserNets $plateNets] {
+foreach net [concat $edgeNets $riserNets $plateNets hold] {
     set spineLow($net) 1e9
     set spineHigh($net) -1e9
 }
@@ -784,31 +785,27 @@ foreach c {0 5} {
     }
 }
 
-# Hold capacitor right of the spines, both plates wired to their spines on metal4
-set name CHOLD
+# Hold capacitor left of the array, its top plate straight up to its via stack in row 0
+# and its bottom plate down to the p-tap guard ring
 set size 22.2
-set x [expr {$spineRight + 4.0}]
-box ${x}um 0um ${x}um 0um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
-select cell $name
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CHOLD w $size l $size
+select cell CHOLD
 lassign [select bbox] x1 y1 x2 y2
-move e [grid [expr {$x - $x1 * $unit}]]um
-move n [grid [expr {0.0 - $y1 * $unit}]]um
+set holdX [expr {$spineX(hold) + 0.73}]
+set holdY [expr {$arrayTop - ($y2 - $y1) / 2.0 * $unit}]
+move e [grid [expr {$holdX - ($x1 + $x2) / 2.0 * $unit}]]um
+move n [grid [expr {$holdY - ($y1 + $y2) / 2.0 * $unit}]]um
 select clear
-set cx [expr {$x + ($x2 - $x1) / 2.0 * $unit}]
-set cy [expr {($y2 - $y1) / 2.0 * $unit}]
-set strip [expr {$cx + $size / 2.0 + 0.67}]
-hwire metal4 $spineX(hold) [expr {$cx - 0.73}] $cy 0.5
-via3 $spineX(hold) $cy
-spineReach hold $cy
-set over [expr {$cy + $size / 2.0 + 1.2}]
-vwire metal4 $strip $cy [expr {$over + 0.25}] 0.48
-hwire metal4 $spineX(vss) [expr {$strip + 0.24}] $over 0.5
-via3 $spineX(vss) $over
-spineReach vss $over
+if {$holdX + ($x2 - $x1) / 2.0 * $unit > $arrayX - 2.0} { error "hold capacitor meets the array" }
+set ty [lindex $trunk(hold) 2]
+vwire metal4 $spineX(hold) $holdY $ty 0.5
+via3 $spineX(hold) $ty
+square metal3 $spineX(hold) $ty 0.3
+spineReach hold $ty
 
 # Spines, risers and the pads of the plate stacks
-foreach net [concat $edgeNets $riserNets $plateNets] {
+foreach net [concat $edgeNets $riserNets $plateNets hold] {
     vwire metal3 $spineX($net) [expr {$spineLow($net) - 0.2}] [expr {$spineHigh($net) + 0.2}] $spineWidth
 }
 
@@ -845,6 +842,9 @@ set ringY [expr {$y1 * $unit - 2.0}]
 vwire metal3 [unitX 0] $ringY [expr {[unitY 0] - 13.0}] 2.0
 via2 [unitX 0] $ringY
 via1 [unitX 0] $ringY
+vwire metal3 $holdX $ringY [expr {$holdY - $size / 2.0}] 2.0
+via2 $holdX $ringY
+via1 $holdX $ringY
 vwire metal3 $spineX(vdd) [expr {$spineLow(vdd) - 0.2}] [expr {$spineHigh(vdd) + 0.2}] $spineWidth
 
 # Ports and probed nets
