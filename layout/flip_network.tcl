@@ -4,7 +4,7 @@ drc off
 cellname rename (UNNAMED) flip_network
 load flip_network
 
-# Magic's internal unit in microns
+# Internal unit in microns
 box 0 0 1um 1um
 set unit [expr {1.0 / [lindex [box values] 2]}]
 
@@ -23,7 +23,7 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vias with their metal pads
+# Vias and their pads
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -52,8 +52,9 @@ proc vwire {layer x y1 y2 width} {
 
 # Devices by row: name, model, finger width, length, fingers, drain, gate, source, body.
 # A delay capacitor (model cap) gives its size twice, its top plate as drain and its
-# metal3 bottom plate as source; an entry "at" moves the next device right to x = w, and
-# an entry "plate" keeps a slot for the via stack of capacitor plate w. Row 0 holds the switches, the rows above the drivers by phase.
+# metal3 bottom plate as source. An entry "at" moves the next device right to x = w, and
+# an entry "plate" keeps a slot for the via stack of capacitor plate w. Row 0 holds the
+# switches. The driver rows follow by phase, those that time the slice switches nearest.
 set rows {
     0 {
         {MSRST     pfet_01v8_lvt  12 0.35 1 out rst_n sum sum}
@@ -353,13 +354,14 @@ foreach {row devices} $rows {
     }
 }
 
-# The supplies run on metal3 spines right of the rows. Every other net that reaches several rows gets a metal3 riser in a lane kept
-# free of devices over the rows it serves.
+# The supplies run on metal3 spines right of the rows. Every other net that reaches
+# several rows gets a metal3 riser in a lane kept free of devices over the rows it serves.
 set edgeNets {vss vdd}
 set plateNets {pb0 pa0 pb1 pa1 pb2 pa2 pb3 pa3}
 
-# Plate B keeps an empty track or spine pitch to either side, so its parasitic stays small
+# Plate B keeps an empty track to either side, which keeps its parasitic small
 set quiet {pb0 pb1 pb2 pb3}
+
 set riserNets {}
 foreach {row devices} $rows {
     foreach net [concat $sdNets($row) $gateNets($row)] {
@@ -381,7 +383,7 @@ set lanes {
     {225 16 0 5}
 }
 
-# Shift a span [a, b] of a row right until it keeps 1.6 um from the lanes over that row
+# Shift clear of the lanes over a row
 proc clearOfLanes {row a b} {
     global lanes riserPitch
     set shift 0.0
@@ -396,7 +398,7 @@ proc clearOfLanes {row a b} {
     return $shift
 }
 
-# Transistor: place it, join its gate fingers, and note where each terminal meets its channel
+# Transistor and its terminals
 proc device {row name model w l nf x y nets} {
     global unit sdDrops gateDrops
     lassign $nets drain gate source body
@@ -422,7 +424,7 @@ proc device {row name model w l nf x y nets} {
         set sx [expr {$ox + ($i - $nf / 2.0) * $pitch}]
         set vy [expr {$bottom + 0.23}]
         via1 $sx $vy
-        lappend sdDrops($row) [list [expr {$i % 2 ? $drain : $source}] $sx $vy [expr {$bottom + $w}]]
+        lappend sdDrops($row) [list [expr {$i % 2 ? $drain : $source}] $sx $vy]
     }
 
     # Gate fingers joined at the top
@@ -447,13 +449,13 @@ proc device {row name model w l nf x y nets} {
     # Body through the guard ring corner
     square mcon $x $y 0.085
     via1 $x $y
-    lappend sdDrops($row) [list $body $x $y {}]
+    lappend sdDrops($row) [list $body $x $y]
 
     return [list [expr {$x2 * $unit}] $padY]
 }
 
-# MIM capacitor in a row: the top plate leaves on metal4 to a via stack at its left,
-# the bottom plate drops from under the generator's metal4 strip on the right
+# Capacitor in a row. Its top plate leaves on metal4 to a via stack at its left, and its
+# bottom plate drops from under the generator's metal4 strip on the right.
 proc capacitor {row name size x y top bottom} {
     global unit sdDrops
     box ${x}um ${y}um ${x}um ${y}um
@@ -472,12 +474,12 @@ proc capacitor {row name size x y top bottom} {
     via3 $stack $oy
     via2 $stack $oy
     square metal3 $stack $oy 0.25
-    lappend sdDrops($row) [list $top $stack $oy $oy]
+    lappend sdDrops($row) [list $top $stack $oy]
 
     set strip [expr {$ox + $size / 2.0 + 0.67}]
     set low [expr {$oy - $size / 2.0 + 0.25}]
     via2 $strip $low
-    lappend sdDrops($row) [list $bottom $strip $low {}]
+    lappend sdDrops($row) [list $bottom $strip $low]
 
     return [list [expr {$x + ($x2 - $x1) * $unit}] [expr {$y + ($y2 - $y1) * $unit}]]
 }
@@ -582,7 +584,7 @@ foreach {row devices} $rows {
         hwire metal2 $left $right $ty $trunkWidth
         set trunk($net) [list metal2 $left $ty]
         foreach drop $sdDrops($row) {
-            lassign $drop dropNet dx dy high
+            lassign $drop dropNet dx dy
             if {$dropNet ne $net} continue
             vwire metal2 $dx [expr {$dy - 0.16}] [expr {$ty + 0.16}] 0.26
         }
@@ -600,15 +602,11 @@ foreach {row devices} $rows {
 set spineX0 [expr {$rowRight + 2.0}]
 set k 0
 foreach net $edgeNets {
-    if {$net in $quiet} { incr k }
     set spineX($net) [expr {$spineX0 + $k * $spinePitch}]
     incr k
-    if {$net in $quiet} { incr k }
 }
-set spineRight [expr {$spineX0 + $k * $spinePitch}]
 
-# Each riser goes to the lane nearest the middle of the drops it joins among those that
-# serve its rows and have room
+# Riser lanes, nearest first
 foreach lane $lanes { set used([lindex $lane 0]) 0 }
 foreach net $riserNets {
     set xs {}
@@ -654,7 +652,7 @@ foreach {row devices} $rows {
         set nets [lmap net $nets { expr {$net in $local($row) ? [continue] : $net} }]
         set y0 [expr {$channel eq "sd" ? $sdY($row) : $gateY($row)}]
 
-        # Plate B and then the shortest trunks take the tracks next to the devices
+        # Track order, plate B and short trunks nearest the devices
         set spans {}
         foreach net $nets {
             set xs {}
@@ -773,7 +771,7 @@ foreach net $plateNets {
     incr k
 }
 
-# Dummies joined on metal3 into one ring, tied to the p-tap guard ring below
+# Dummy ring on metal3
 for {set c 0} {$c < 5} {incr c} {
     foreach r {0 2} {
         hwire metal3 [expr {[unitX $c] + 14.9}] [expr {[unitX [expr {$c + 1}]] - 14.9}] [expr {[unitY $r] - 10.0}] 2.0
@@ -804,7 +802,7 @@ via3 $spineX(hold) $ty
 square metal3 $spineX(hold) $ty 0.3
 spineReach hold $ty
 
-# Spines, risers and the pads of the plate stacks
+# Spines and risers
 foreach net [concat $edgeNets $riserNets $plateNets hold] {
     vwire metal3 $spineX($net) [expr {$spineLow($net) - 0.2}] [expr {$spineHigh($net) + 0.2}] $spineWidth
 }
