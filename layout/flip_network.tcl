@@ -64,7 +64,8 @@ set rows {
         {MSDUMP    pfet_01v8_lvt  4 0.35 2 iin sd_n dump dump}
         {MSIND     pfet_01v8_lvt  5 0.35 1 sum sin_p sum sum}
         {MSADDA    pfet_01v8_lvt  1 0.35 1 ca d2n sum sum}
-        {CADD      cap            2 2 1 ca - cb -}
+        {-         plate ca}
+        {-         plate cb}
         {MSADDBN   nfet_01v8_lvt  0.42 0.15 1 cb d2 out vss}
         {MSADDBP   pfet_01v8_lvt  0.84 0.35 1 cb d2n out vdd}
         {-         at 100}
@@ -633,7 +634,7 @@ foreach net $riserNets {
     incr used($choice)
 }
 
-foreach net [concat $edgeNets $riserNets $plateNets hold] {
+foreach net [concat $edgeNets $riserNets $plateNets hold ca cb] {
     set spineLow($net) 1e9
     set spineHigh($net) -1e9
 }
@@ -802,8 +803,31 @@ via3 $spineX(hold) $ty
 square metal3 $spineX(hold) $ty 0.3
 spineReach hold $ty
 
+# C_add beside the top corner of the array, top plate on ca and its metal3 bottom plate
+# on cb, the out side. Both plates step left to their via stacks in row 0, ca right
+# above the capacitor and cb just under row 0, so the two wires run apart.
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CADD w 2.0 l 2.0
+select cell CADD
+lassign [select bbox] x1 y1 x2 y2
+set addX [expr {$arrayX - 3.0 - ($x2 - $x1) / 2.0 * $unit}]
+set addY [expr {$arrayTop - ($y2 - $y1) / 2.0 * $unit}]
+move e [grid [expr {$addX - ($x1 + $x2) / 2.0 * $unit}]]um
+move n [grid [expr {$addY - ($y1 + $y2) / 2.0 * $unit}]]um
+select clear
+foreach {net from step} [list ca [expr {$addX - 0.73}] [expr {$addY + 2.0}] cb [expr {$addX + 1.67}] -0.5] {
+    set target $spineX($net)
+    if {$target > $from || $target < $spineX(hold) + 1.0} { error "C_add plate $net cannot step left" }
+    set ty [lindex $trunk($net) 2]
+    vwire metal4 $from $addY [expr {$step + 0.25}] 0.5
+    hwire metal4 [expr {$target - 0.25}] [expr {$from + 0.25}] $step 0.5
+    vwire metal4 $target [expr {$step - 0.25}] $ty 0.5
+    via3 $target $ty
+    square metal3 $target $ty 0.3
+}
+
 # Spines and risers
-foreach net [concat $edgeNets $riserNets $plateNets hold] {
+foreach net [concat $edgeNets $riserNets $plateNets hold ca cb] {
     vwire metal3 $spineX($net) [expr {$spineLow($net) - 0.2}] [expr {$spineHigh($net) + 0.2}] $spineWidth
 }
 
