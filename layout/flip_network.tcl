@@ -360,8 +360,9 @@ foreach {row devices} $rows {
 set edgeNets {vss vdd}
 set plateNets {pb0 pa0 pb1 pa1 pb2 pa2 pb3 pa3}
 
-# Plate B keeps an empty track to either side, which keeps its parasitic small
-set quiet {pb0 pb1 pb2 pb3}
+# Plate B, sum and out keep an empty track to either side. Coupling from sum to out
+# and from plate B to sum holds charge that the flip does not carry across.
+set quiet {pb0 pb1 pb2 pb3 sum out}
 
 set riserNets {}
 foreach {row devices} $rows {
