@@ -207,7 +207,10 @@ CI at every corner unless the row says otherwise.
        B's stray was never shown.
      - could pass falsely
      - The C_f array's metal3 bottom plates are on plate A, which the output drives in the signal window, and the
-       capm top plates on plate B. C_add is sized on the extracted netlist.
+       capm top plates on plate B. On the extracted core the couplings between the summing side and out held
+       more charge than C_add was meant to remove, so sum and out keep empty tracks beside them, and a trim MIM
+       from each plate B to vss makes up the rest (design failures, zero-signal shift on the extracted flip
+       network).
      - ``plate_stray`` at tt: pairs of channels with a 2 x 2 MIM planted on plate B and with a second C_add
        across C_add, ``cancel_ratio`` held to 0.8 to 1.25 by a row of the project's own.
    * - 28

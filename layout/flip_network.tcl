@@ -719,7 +719,7 @@ foreach {row devices} $rows {
 # highest step, so no two wires cross.
 set unitSize 28.15
 set arrayPitchX 33.0
-set arrayPitchY 32.0
+set arrayPitchY 34.0
 set stepPitch 2.0
 set arrayTop [expr {-2.5 - [llength $plateNets] * $stepPitch}]
 set arrayX [expr {$spineX(pb0) - 15.005 - 16.5 - 0.75 - 1.0}]
@@ -771,6 +771,26 @@ foreach net $plateNets {
     via3 $target $ty
     square metal3 $target $ty 0.3
     incr k
+}
+
+# Plate B trims: a MIM from each plate B to vss in the gap above its slice. Their charge
+# makes up what the couplings from sum and plate A to out keep across the flip.
+set trimW 7.5
+set trimL 2.0
+for {set i 0} {$i < 4} {incr i} {
+    set cx [unitX [expr {$i + 1}]]
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CT$i w $trimW l $trimL
+    select cell CT$i
+    lassign [select bbox] x1 y1 x2 y2
+    set left [expr {$cx - 4.2}]
+    set right [expr {$left + ($x2 - $x1) * $unit}]
+    move e [grid [expr {$left - $x1 * $unit}]]um
+    move n [grid [expr {$above - ($y1 + $y2) / 2.0 * $unit}]]um
+    select clear
+    hwire metal4 [expr {$cx - 5.0}] [expr {$left + 0.8}] $above 0.5
+    hwire metal3 [expr {$right - 0.5}] [expr {$cx + 16.75}] $above 0.5
+    vwire metal3 [expr {$cx + 16.5}] [expr {$above - 0.25}] [expr {[unitY 2] - 10.0}] 0.5
 }
 
 # Dummy ring on metal3

@@ -129,3 +129,12 @@ no step at all it read 0.101 mV there. The short calibration leaves 1.1 uA of re
 channel has not settled from that correction by frame 2. The step is now read against a twin with the same
 history and no step, in the same frame, and reads 2.887 mV there (the step bench alone, run with
 `rangeflip/sim.py` on the schematics).
+
+## Zero-signal shift on the extracted flip network
+On the first extracted flip network the zero-signal output moved by -4.28 mV from -3 to +3 uA of residual at tt
+(residual bench, extracted OTA and flip network). Only C_f carries the baseline's charge across the flip. Whatever
+else sits between the summing side and out during the baseline keeps its share, while plate B's stray to ground
+gives charge back when plate B meets the summing node. The layout put 24 fF between sum and out, 16 fF between
+plate A and out and 6 fF between plate B and sum, against 14 fF from plate B to ground and C_add's 11 fF. Sum and
+out now keep an empty track beside them in the drivers' channels, which took the shift to -2.81 mV, and each
+plate B has a 7.5 x 2 um MIM to vss above its slice, sized from the planted-stray bench's 0.079 mV per fF.
