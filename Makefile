@@ -106,8 +106,14 @@ doc/%_layout.png: build/layout/%.gds
 crossed: all
 	$(PYTHON) rangeflip/crossed.py --workers 4
 
+# The step and the zero-signal shift on the extracted core, at one corner of the specification
+CORE_CORNER ?= tt
+core: all
+	signoff sim signoff/rangeflip.toml step --corner $(CORE_CORNER)
+	signoff sim signoff/rangeflip.toml residual --corner $(CORE_CORNER)
+
 # Parts not built yet; each stands in signoff/pending
-core model datasheet linearity:
+model datasheet linearity:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -79,13 +79,14 @@ block's own row on its extracted netlist.
 | `make test` | pytest |
 | `make seq`, `make seq-bench` | the sequencer's tests and its Icarus bench |
 | `make signoff` | the whole sign-off |
+| `make core CORE_CORNER=ss_hot` | the step and zero-signal shift benches on the extracted OTA and flip network |
 | `make layout` | the drawn blocks' GDS and .mag from their Magic scripts, into `build/layout` |
 | `make layout-pictures` | the layout pictures in `doc/`, from that GDS with KLayout's Python module |
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.md` (outside CI) |
 
 A bad argument (an unknown corner, a current or temperature outside the specification) stops the target with a
-message naming what is allowed, before anything is written. `make core`, `make model`, `make datasheet` and
-`make linearity` are not built yet and say so.
+message naming what is allowed, before anything is written. `make model`, `make datasheet` and `make linearity`
+are not built yet and say so.
 
 Tools: ngspice 45 with Icarus co-simulation, xschem, Magic, Icarus Verilog, the SKY130 kit under `PDK_ROOT`,
 Python 3 with numpy, scipy, pytest and matplotlib, and KLayout's Python module (`$PYTHON_EXE`) for the layout
