@@ -170,14 +170,15 @@ extracted netlist, gives the OTA 62 to 66 degrees of phase margin alone with the
 
 The flip network is drawn in `layout/flip_network.tcl`. The four C_f slices are the middle row of a 6 by 3 array of
 equal 28.15 um MIM units, and the 14 units around them are dummies with both plates on vss. Each slice has its
-capm top plate on plate B and its metal3 bottom plate on plate A, which out drives in the signal window, so the
-larger stray sits where it does no harm. C_add stands beside the array, and the 24 slice switches sit in the row
-above it, where each plate reaches its switches on short straight wires. The drivers fill the rows above, with
-the ones that time the slice switches nearest. Every wire is a straight trunk or drop placed by the script from
-its net table. The block is 340 by 373 um (127,027 um2) inside its two guard rings. `signoff run
-signoff/flip_network.toml` finds no DRC error, matches 260 devices and 19 ports, and on the extracted netlist
-the smallest driver ordering is 158 ps (ff_hot). Magic extracts 31 to 37 fF from each plate B to everything but
-its own plate A, and about 70 fF between the plates of each unit besides the MIM itself, which adds 4.4% to C_f.
+capm top plate on plate B and its metal3 bottom plate on plate A, which out drives in the signal window. A 7.5 by
+2 um trim MIM from each plate B to vss sits in the gap above its slice (design failures, zero-signal shift on the
+extracted flip network). C_add stands beside the array, and the 24 slice switches sit in the row above it, where
+each plate reaches its switches on short straight wires. The drivers fill the rows above, with the ones that time
+the slice switches nearest. Every wire is a straight trunk or drop placed by the script from its net table, and
+plate B, sum and out keep an empty track to either side. The block is 340 by 380 um (129,477 um2) inside its two
+guard rings. `signoff run signoff/flip_network.toml` finds no DRC error, matches the schematic, and on the
+extracted netlist the smallest driver ordering is 159 ps (ff_hot). Magic extracts about 70 fF between the plates
+of each unit besides the MIM itself, which adds 4.4% to C_f and takes the same from the gain.
 
 ![flip network layout](flip_network_layout.png)
 
