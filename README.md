@@ -19,31 +19,34 @@ Between bunch trains the same OTA trims a pedestal current source that sinks the
 
 ## Results
 
-Figures from `signoff run signoff/rangeflip.toml` on the schematics, worst case over the five corners of the
-specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C) unless the row says otherwise.
+Figures from the run of `.ci/run` on a clean clone of this version (`signoff run` on each configuration), worst
+case over the five corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C)
+unless the row says otherwise. The OTA and the flip network are simulated from their extracted layouts, and the
+cascode, pedestal and inverting stage from their schematics.
 
 | row | limit | result | status |
 |---|---|---|---|
-| 100 nA step output, tt, 50 uA | 2.0 to 3.0 mV | 2.43 mV | met |
-| 100 nA step output, every corner, 5 and 50 uA | 2.0 to 3.0 mV | 2.15 to 2.81 mV | met on schematics; the extracted core is not built |
-| zero-signal shift, residual -3 to +3 uA | 1.5 mV | 0.01 to 1.50 mV, 1.504 at ss_hot | missed at ss_hot |
-| step change, 0.5 to 5 pF stray | 5% | 0.25 to 0.69% | met |
-| input noise, 5 pF, 50 uA (estimate from .noise) | 15 nA | 12.7 to 16.2 nA | missed at ss_hot and ff_hot |
-| zero-signal sigma, 30 fixed seeds, tt | 2 mV | 1.32 mV | met |
-| residual after 4 us calibration and 600 us hold | 1 uA | 0.01 to 0.16 uA | met |
-| power at tt, sensor and pedestal excluded | 1.1 mW | 0.50 mW | met |
-| OTA phase margin, clear and flattop | 60 deg | 67 deg | met |
-| calibration loop phase margin, 5 and 50 uA | 45 deg | 54 deg | met |
+| 100 nA step output, tt, 50 uA | 2.0 to 3.0 mV | 2.35 mV | met |
+| 100 nA step output, every corner, 5 and 50 uA | 2.0 to 3.0 mV | 2.07 to 2.71 mV | met |
+| zero-signal shift, residual -3 to +3 uA | 1.5 mV | 0.33 to 0.80 mV | met |
+| step change, 0.5 to 5 pF stray | 5% | 0.04 to 0.38% | met |
+| input noise, 5 pF, 50 uA (estimate from .noise) | 15 nA | 10.5 to 12.6 nA | met |
+| zero-signal sigma, 30 fixed seeds, tt | 2 mV | 1.30 mV | met |
+| residual after 4 us calibration and 600 us hold | 1 uA | 0.01 to 0.19 uA | met |
+| power at tt, sensor and pedestal excluded | 1.1 mW | 0.93 mW | met |
+| OTA phase margin, clear and flattop | 60 deg | 62.7 deg | met |
+| calibration loop phase margin, 5 and 50 uA | 45 deg | 57.0 deg | met |
 | sequencer bench failures and unknown outputs after reset (Icarus) | 0 | 0 and 0 | met |
+| OTA alone, phase margin on its extracted netlist | 60 deg | 62 to 66 deg | met, DRC and LVS clean |
+| flip network alone, smallest driver ordering on its extracted netlist | 100 ps | 159 ps | met, DRC and LVS clean |
 | model agreement, INL, sequencer flow | | not built | open |
 
-The project's own rows, each guarding a case from the design review, are in `signoff/rangeflip.toml`, and all are
-met; among them, a 100 nA step in the frame after a 20 uA frame reads 2.15 mV at tt.
-
-Every figure above comes from ngspice runs of the schematics (xschem netlists with junction areas and estimated
-wire loads); nothing is extracted from a layout yet, and there is no model yet. Noise is an estimate from .noise
-weighted by the trapezoid plus closed-form sampled kT/C terms, since ngspice has no periodic noise analysis.
-What is not met or not built yet is listed in `signoff/pending`, and `doc/datasheet.md` gives the curves.
+Of the project's own rows, each guarding a case from the design review, all are met but one: the 20 uA frame at
+gain 1 is compressed by 2.84% at ff_cold and 1.66% at ff_hot on the extracted core, against 1%, and stands in
+`signoff/pending`. Noise is an estimate from .noise weighted by the trapezoid plus closed-form sampled kT/C terms,
+since ngspice has no periodic noise analysis. What is not met or not built yet is listed in `signoff/pending`, and
+`doc/datasheet.md` gives the details. The run took 3751 s on 8 cores, over CI's 30-minute aim, mostly in the
+step, startup and history benches on the extracted core.
 
 ## Sign-off
 

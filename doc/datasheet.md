@@ -12,9 +12,11 @@ Between bunch trains the same OTA, integrating on all four feedback slices, and 
 that trims the pedestal's gate voltage vg until the residual is zero. vg is then held on a MIM capacitor for the
 600 us train, and the inverting stage holds its own input, so the open cal switch sees almost no voltage.
 
-All figures here come from ngspice runs of the schematics (xschem netlists with junction areas and estimated wire
-loads) made by `signoff run signoff/rangeflip.toml`, unless a row names another run. No layout is drawn and nothing
-is extracted yet. Noise is an estimate from .noise, weighted by the trapezoid, plus closed-form sampled terms.
+Unless a paragraph names another run, every figure here comes from `signoff run signoff/rangeflip.toml` in the
+run of `.ci/run` on a clean clone of this version. There the OTA and the flip network are simulated from their
+extracted layouts (Magic, capacitance only), and the cascode, pedestal and inverting stage from their schematics
+(xschem netlists with junction areas and estimated loads on the wires between blocks). Noise is an estimate from
+.noise, weighted by the trapezoid, plus closed-form sampled terms.
 
 ## Frame
 
@@ -30,8 +32,8 @@ is extracted yet. Noise is an estimate from .noise, weighted by the trapezoid, p
 | 16 | S_rst opens, then S_in takes the input, then S3 closes | signal window, 40 ns, plate B to the summing node |
 
 The sequencer makes each edge on the 100 MHz clock; the orderings within an edge ("then") are delays in the
-flip network's transistor-level drivers; in `signoff run` on the schematics the smallest of them is 266 ps at
-tt and 137 ps at ff_hot (the row driver_order). The `frame` figure
+flip network's transistor-level drivers; on the extracted flip network the smallest of them is 333 ps at tt and
+160 ps at ff_hot (the row driver_order). The `frame` figure
 shows out, the hold and the phases for one frame with a 100 nA step; it is drawn by `make typ` with
 `rangeflip/plot_frame.py` from a typical-corner run of the schematics.
 
@@ -61,35 +63,39 @@ stage has no `vbn`, since its load is a resistor on a diode. Three phases are ac
 
 ## Results
 
-Per corner, from `signoff run signoff/rangeflip.toml` on the schematics. tt is 1.8 V and 27 C; ss_cold and
-ss_hot are 1.62 V at -40 and 85 C with high resistors and capacitors; ff_cold and ff_hot are 1.98 V at -40 and
-85 C with low ones. The frame benches calibrate for 0.5 us before their frames, so the residual is zero at every
-corner; the step is 100 nA at the start of the flattop, gain 1, 5 pF of sensor stray.
+tt is 1.8 V and 27 C; ss_cold and ss_hot are 1.62 V at -40 and 85 C with high resistors and capacitors; ff_cold
+and ff_hot are 1.98 V at -40 and 85 C with low ones. The frame benches calibrate for 0.5 us before their frames;
+the step is 100 nA at the start of the flattop, gain 1, 5 pF of sensor stray, read against a twin channel with no
+step in the same frame.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| step output, 50 uA (mV) | 2.43 | 2.19 | 2.16 | 2.77 | 2.76 | 2.0 to 3.0 |
-| step output, 5 uA (mV) | 2.43 | 2.21 | 2.15 | 2.77 | 2.81 | 2.0 to 3.0 |
-| zero-signal shift, -3 to +3 uA (mV) | 0.69 | 1.33 | 1.50 | 0.01 | 0.01 | 1.5 |
-| step change, 0.5 to 5 pF (%) | 0.41 | 0.59 | 0.65 | 0.25 | 0.69 | 5 |
-| input noise, estimate (nA) | 14.7 | 12.9 | 16.2 | 12.7 | 15.4 | 15 |
-| residual after hold, 50 uA (uA) | 0.13 | 0.03 | 0.16 | 0.03 | 0.16 | 1 |
+| step output, 50 uA (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
+| step output, 5 uA (mV) | 2.35 | 2.08 | 2.09 | 2.71 | 2.70 | 2.0 to 3.0 |
+| zero-signal shift, -3 to +3 uA (mV) | 0.39 | 0.69 | 0.53 | 0.33 | 0.80 | 1.5 |
+| step change, 0.5 to 5 pF (%) | 0.04 | 0.38 | 0.14 | 0.07 | 0.07 | 5 |
+| input noise, estimate (nA) | 11.6 | 10.6 | 12.6 | 10.5 | 12.6 | 15 |
+| residual after hold, 50 uA (uA) | 0.17 | 0.13 | 0.18 | 0.12 | 0.19 | 1 |
 | residual after hold, 5 uA (uA) | 0.04 | 0.03 | 0.03 | 0.03 | 0.01 | 1 |
-| OTA phase margin, clear / flattop (deg) | 68 / 80 | 68 / 81 | 69 / 81 | 68 / 78 | 67 / 77 | 60 |
-| calibration loop margin, 50 / 5 uA (deg) | 60 / 84 | 79 / 85 | 76 / 84 | 59 / 84 | 54 / 84 | 45 |
-| degeneration drop, 50 uA (V) | 0.42 | 0.46 | 0.49 | 0.35 | 0.37 | 0.5 |
-| smallest driver ordering (ps) | 266 | 656 | 485 | 152 | 137 | 100 |
+| OTA phase margin, smallest (deg) | 65.1 | 65.7 | 66.5 | 63.6 | 62.7 | 60 |
+| calibration loop margin, 50 / 5 uA (deg) | 61 / 85 | 78 / 85 | 74 / 84 | 62 / 85 | 57 / 85 | 45 |
+| degeneration drop, 46.8 uA (V) | 0.41 | 0.45 | 0.48 | 0.34 | 0.37 | 0.5 |
+| window lengths, baseline and signal (ns) | 40.05 to 40.08 | 40.07 to 40.10 | 40.05 to 40.07 | 40.05 to 40.07 | 40.05 to 40.07 | 39.8 to 40.2 |
+| settling left at the sample, worst (mV) | 0.016 | 0.004 | 0.015 | 0.004 | 0.009 | 0.1 |
+| smallest driver ordering (ps) | 333 | 821 | 627 | 174 | 160 | 100 |
+| 20 uA frame, error against linear (%) | 0.19 | 0.03 | 0.77 | 2.84 | 1.66 | 1 |
+| memory of a 20 uA frame (mV) | 0.022 | 0.060 | 0.007 | 0.078 | 0.027 | 0.1 |
+| step after start-up (mV) | 2.35 | 2.09 | 2.08 | 2.70 | 2.70 | 2.0 to 3.0 |
+| pad drift after start-up calibration (mV) | 0.13 | 0.34 | 0.53 | 0.01 | 0.41 | 1 |
+| cascode boost / servo margin (deg) | 61 / 90 | 59 / 89 | 62 / 90 | 61 / 90 | 65 / 90 | 45 |
+| dump buffer margin (deg) | 71 | 74 | 75 | 67 | 69 | 45 |
 
-At tt the channel draws 0.50 mW from its supply, the sensor and pedestal currents excluded (limit 1.1 mW); the
-zero-signal output has a sigma of 1.32 mV over 30 fixed mismatch seeds (limit 2 mV), around a mean of 16.0 mV
-above 0.65 vdd. The step output follows C_f's MIM corner: the high capacitor corner at ss takes it down
-and the low one at ff takes it up, as the plan's 2.23 to 2.83 mV spread expects. After the frames, the output
-settles to within 0.05 to 0.37 mV in the 2 ns before the sample; the two windows, as S_in makes them, differ by
-at most 43 ps.
-
-The frame benches print the residual that their short calibration leaves (0.12 to 0.32 uA at 50 uA, up to 2.3 uA at
-5 uA at ss_cold, where the loop is slowest). calhold runs the full 4 us calibration from vg at 0 V; calhold_off
-runs it from about 2 uA below balance at tt and reads 0.16 uA at 50 uA and 0.02 uA at 5 uA after the hold.
+At tt the channel draws 0.93 mW from its supply, the sensor and pedestal currents excluded (limit 1.1 mW), and
+the zero-signal output has a sigma of 1.30 mV over 30 fixed mismatch seeds (limit 2 mV). The step output follows
+C_f's MIM corner: the high capacitor corner at ss takes it down and the low one at ff takes it up. The 20 uA frame
+is compressed by more than 1% at the fast corners on the extracted core, which the schematics did not show; that
+row stands in `signoff/pending`. A second C_add across C_add moves the zero-signal output 1.10 times as far as a
+stray of C_add's own size planted on plate B (plate_stray bench, tt), the other way.
 
 ## Start-up and large frames
 
@@ -100,12 +106,14 @@ supply and pin from 0 V over 1 us, requests calibration at 5 us, runs the full 4
 step frame. It holds the pad's drift over the three frames after calibration to 1 mV, the residual to 1 uA and
 the step to the step output's limits, at every corner.
 
-A 20 uA frame at gain 1 swings the output by about 450 to 580 mV. The `history` bench runs one at every corner
-against a twin channel that sees only quiet frames. The 20 uA frame stays within 1% of 200 times the 100 nA step,
-and the 100 nA step in the next frame differs from the twin's by at most 0.1 mV. In runs of the history bench
-alone with a 25 uA frame (`rangeflip/sim.py` on the schematics) the error was 0.33% at tt, 0.77% at ss_cold and
-0.17% at ss_hot, but 1.46% at ff_cold and 2.20% at ff_hot, where the output swings 720 mV. So the largest step
-that stays within 1% of linear at every corner lies between 20 and 25 uA.
+A 20 uA frame at gain 1 swings the output by about 420 to 530 mV. The `history` bench runs one at every corner
+against a twin channel that sees only quiet frames, and holds the 20 uA frame to 1% of 200 times the 100 nA step
+and the 100 nA step in the next frame to within 0.1 mV of the twin's. On the schematics the 20 uA frame stays
+within 1% at every corner, and in runs of the history bench alone with a 25 uA frame (`rangeflip/sim.py` on the
+schematics) the error was 0.33% at tt, 0.77% at ss_cold and 0.17% at ss_hot, but 1.46% at ff_cold and 2.20% at
+ff_hot. On the extracted core the 20 uA frame is compressed by 2.84% at ff_cold and 1.66% at ff_hot. So the largest
+step that stays within 1% of linear at every corner lies between 20 and 25 uA on the schematics, and below 20 uA
+at the fast corners on the extracted core, where no search was run.
 
 ## Pedestal
 
@@ -126,35 +134,40 @@ that is the pedestal's share in the noise table below.
 
 ## Switches at the summing node
 
-On-resistance of each switch with both sides at vref, from the `switches` bench in `signoff run` on the
-schematic at ss_cold (1.62 V, -40 C), the worst case for the summing-node switches:
+On-resistance of each switch with both sides at vref, from the `switches` bench at ss_cold (1.62 V, -40 C), the
+worst case for the summing-node switches. The bench draws each switch at its schematic size.
 
 | switch | devices | on-resistance (Ohm) |
 |---|---|---|
-| S_rst | pfet_01v8_lvt 12/0.35, well on the summing node | 831 |
-| S_in | pfet_01v8_lvt 8/0.35, well on the summing node | 1253 |
-| S_dump | pfet_01v8_lvt 8/0.35, well on the dump node | 1253 |
-| S_smp | LVT transmission gate, 3/0.15 and 6/0.35 | 2021 |
-| S1 + S4, through plate A | 8/0.35 pfet and a 3/0.15, 6/0.35 gate | 3274 |
-| S3 + S2, through plate B | the same | 3274 |
+| S_rst | pfet_01v8_lvt 12/0.35, well on the summing node | 793 |
+| S_in | pfet_01v8_lvt 10/0.35, two fingers, well on the summing node | 991 |
+| S_dump | pfet_01v8_lvt 8/0.35, two fingers, well on the dump node | 1259 |
+| S_smp | LVT transmission gate, 16/0.15 and 20/0.35, four fingers each | 594 |
 
 S_rst's resistance with the summing node's capacitance stays well above the OTA loop's crossover; the row
-reset_switch_resistance holds it to 1.5 kOhm at every corner (430 to 877 Ohm).
+reset_switch_resistance holds it to 1.5 kOhm at every corner (392 to 839 Ohm).
 
 ## Noise
 
-The estimate weights the .noise spectrum of the signal window state (cal switch open, vg held at its calibrated
-value) with the trapezoid and adds the sampled kT/C terms in closed form (`rangeflip/noise.py`). It is an estimate:
-ngspice has no periodic noise analysis. In `signoff run` at tt, on the schematics, the spectrum gives 14.2 nA and
-the sampled terms 3.7 nA, 14.7 nA in all. The same weighting applied by hand to each device's own spectrum at tt (a
-run of the noise bench on the schematics with per-device output, not part of CI) gives 8.6 nA for the OTA (its
-input pair about 4.4 nA each, then the folding sources and the mirror), 7.1 nA for the pedestal (mostly its
-degeneration resistors, as the plan expects from 4kT/R with R near 8.6 kOhm), 7.1 nA for the cascode (its quiet
-common-gate device 6.7 nA) and 3.6 nA for the switches in series with C_f; together 13.7 nA before the sampled
-terms. The pedestal's share is the price of having no negative reference: the same source from a -3 V reference
-could use a degeneration six times larger, and its 7.1 nA would fall by about the square root of six, to about 2.9
-nA. With the calibration loop closed the same estimate reads 35 to 46 nA. That state is not the specified one, so
-the bench prints it apart; it has not been broken down by device.
+The estimate weights the .noise spectrum of each window's own switch state (cal switch open, vg held at its
+calibrated value) with the trapezoid, and adds the sampled kT/C terms in closed form (`rangeflip/noise.py`). It is
+an estimate, since ngspice has no periodic noise analysis. Each block's share is its own spectrum through the same
+weighting.
+
+| share (nA) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA | 6.1 | 5.8 | 7.0 | 5.2 | 6.4 |
+| pedestal | 7.0 | 6.0 | 7.1 | 6.8 | 8.1 |
+| cascode | 4.9 | 4.5 | 5.2 | 4.6 | 5.4 |
+| flip network switches | 2.3 | 2.6 | 3.0 | 1.6 | 2.0 |
+| spectrum, all blocks | 10.8 | 9.9 | 11.6 | 9.9 | 11.8 |
+| sampled terms | 4.3 | 3.9 | 4.9 | 3.6 | 4.5 |
+| total | 11.6 | 10.6 | 12.6 | 10.5 | 12.6 |
+
+The pedestal's share is the price of having no negative reference. The same source from a -3 V reference could
+use a degeneration six times larger, and its 7 nA would fall by about the square root of six, to about 2.9 nA.
+With the calibration loop closed the same estimate reads much higher; that state is not the specified one, so the
+bench prints it apart.
 
 ## Layout
 
@@ -184,16 +197,17 @@ of each unit besides the MIM itself, which adds 4.4% to C_f and takes the same f
 
 Both pictures are drawn by `make layout-pictures` from the GDS that `make layout` writes.
 
-## Known limits of the first cut
+## Known limits
 
-- Noise is over 15 nA at ss_hot (16.2 nA) and ff_hot (15.4 nA). The OTA's share, 8.6 nA at tt, is almost twice the
-  plan's 4.5 nA.
-- The zero-signal shift is 1.50 mV at ss_hot, just over its limit. C_add is a 6 fF minimum-size MIM, sized on the
-  schematic, where the MIM model has no bottom-plate capacitance; it must be sized again from the extracted layout.
-- The cascode adds much more noise at a 5 uA pedestal than at 50 uA: 26 to 35 nA for the cell alone in runs of
-  its own bench made before that bench's bias diode was matched to the OTA's. No row checks it, since input_noise is
+- The step output sits 3 to 4% above the specification's 2.0 mV floor at the slow corners on the extracted core,
+  because Magic's extraction adds about 4.4% to C_f between the plates of each unit and the wiring on the summing
+  node takes a little more.
+- The 20 uA frame is compressed by 2.84% at ff_cold and 1.66% at ff_hot on the extracted core, against the
+  project's own 1% row, and the cause is not traced.
+- The cascode adds much more noise at a 5 uA pedestal than at 50 uA. No row checks it, since input_noise is
   specified at 50 uA.
-- The zero-signal output sits 16 mV above 0.65 vdd at tt, a constant that the ADC's reference absorbs.
-- Nothing is drawn: every figure is from schematics with estimated wire loads.
+- The crossed corners were run on the schematics before the plate trims were added, and they are not repeated
+  on the extracted core.
+- The model of errors and noise, the sequencer's flow and the two extra timing modes are not built yet.
 
-Each row that is missed stands in `signoff/pending` with its figure.
+Each row that is missed or not built stands in `signoff/pending`.

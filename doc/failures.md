@@ -137,4 +137,10 @@ else sits between the summing side and out during the baseline keeps its share, 
 gives charge back when plate B meets the summing node. The layout put 24 fF between sum and out, 16 fF between
 plate A and out and 6 fF between plate B and sum, against 14 fF from plate B to ground and C_add's 11 fF. Sum and
 out now keep an empty track beside them in the drivers' channels, which took the shift to -2.81 mV, and each
-plate B has a 7.5 x 2 um MIM to vss above its slice, sized from the planted-stray bench's 0.079 mV per fF.
+plate B has a 7.5 x 2 um MIM to vss above its slice, sized from the planted-stray bench's 0.079 mV per fF. The
+shift now reads 0.33 to 0.80 mV at the five corners.
+
+## Large frame compressed on the extracted core
+The 20 uA frame, within 1% of linear at every corner on the schematics, reads 2.84% low at ff_cold and 1.66% low
+at ff_hot on the extracted OTA and flip network (526 mV against 541 mV). The cause is not traced yet, and the row
+stands in the pending list with its figures.
