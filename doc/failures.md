@@ -142,5 +142,7 @@ shift now reads 0.33 to 0.80 mV at the five corners.
 
 ## Large frame compressed on the extracted core
 The 20 uA frame, within 1% of linear at every corner on the schematics, reads 2.84% low at ff_cold and 1.66% low
-at ff_hot on the extracted OTA and flip network (526 mV against 541 mV). The cause is not traced yet, and the row
-stands in the pending list with its figures.
+at ff_hot on the extracted OTA and flip network (526 mV against 541 mV). The noise bench measures 0.84 to 0.94 pF on
+the extracted summing node against about 0.55 pF on the schematics, which lowers the loop's feedback factor, so the summing
+node is likely further from vref during the largest ramp, and the input node's charge at that level is dumped when
+S_in opens. No run has confirmed this yet, and the row stands in the pending list with its figures.
