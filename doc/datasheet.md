@@ -130,8 +130,7 @@ the unselected share goes to a dump node. The branches here conduct only when se
 each. The ladder needs 13 units for four bits (four 2R legs, a 2R termination and three series R), the branches 9,
 which saves about 700 um2 of res_high_po. Noise is close to the same for both, because a degeneration that carries I
 with V across it adds a current noise density near 4kTI/V, whatever its topology. At 50 uA with 0.48 V across it at
-ss_hot,
-that is the pedestal's share in the noise table below.
+ss_hot, that is the pedestal's share in the noise table below.
 
 ## Switches at the summing node
 
