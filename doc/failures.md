@@ -146,3 +146,9 @@ at ff_hot on the extracted OTA and flip network (526 mV against 541 mV). The noi
 the extracted summing node against about 0.55 pF on the schematics, which lowers the loop's feedback factor, so the summing
 node is likely further from vref during the largest ramp, and the input node's charge at that level is dumped when
 S_in opens. No run has confirmed this yet, and the row stands in the pending list with its figures.
+
+## Settling figure tripped by the clock
+With the 6 pF OTA load, settle_with_residual read 1000 mV at ff_hot in the residual bench, the figure's flag for
+changes that do not shrink. The four held values moved by +1, -1 and -3 uV between points 2 ns apart, which are
+the clock's edges every 5 ns coupling into the hold, not settling. A change under 5 uV that reverses now counts as
+it is, while a slow tail of that size keeps its sign and is still judged; pytest cases cover both.
