@@ -3,7 +3,8 @@
 // Phase sequencer for the flip-capacitor channel. A counter steps through the
 // 20 cycles of a 200 ns frame, and mode changes and calibration requests are
 // taken only where a frame enters its clear, which keeps frames whole.
-// Calibration holds the loop closed for CAL_CYCLES cycles, then frames resume.
+// Calibration holds the loop closed for CAL_CYCLES cycles, then a long clear
+// brings the output back to vref before frames resume.
 // The phase words are built active high and leave the module with rst, p1 and
 // p2 inverted (rst_b, p1_b, p2_b), so the all-zero word of reset, of a parked
 // sequencer or of an unclocked co-simulation is the channel's clear.
@@ -43,7 +44,14 @@ module sequencer #(
 
   localparam int FRAME_CYCLES = 20;
   localparam logic [4:0] CLEAR_CYCLE = 5'd3;
-  localparam int COUNT_BITS = $clog2(CAL_CYCLES + 3);
+
+  // Calibration leaves out wherever the inverting stage needs it, about 0.6 V
+  // below vref at ss_cold, and the OTA needs about 60 ns under S_rst to bring
+  // it back. The clear after calibration is 10 cycles longer than a frame's,
+  // or the first frame starts with that charge on C_f.
+  localparam int RECOVERY_CYCLES = 10;
+  localparam int CAL_END = CAL_CYCLES + RECOVERY_CYCLES + 2;
+  localparam int COUNT_BITS = $clog2(CAL_END + 1);
 
   typedef enum logic [1:0] {
     RUN,
@@ -133,7 +141,7 @@ module sequencer #(
 
       CALIBRATE: begin
         count_next = count + 1'b1;
-        if (count_next == COUNT_BITS'(CAL_CYCLES + 2)) begin
+        if (count_next == COUNT_BITS'(CAL_END)) begin
           if (run_mode) state_next = RUN;
           else          state_next = PARK;
           cycle_next = CLEAR_CYCLE;
@@ -174,7 +182,8 @@ module sequencer #(
         if (cal_count == '0)                             return CLEAR | CAL_BIT;
         if (cal_count < COUNT_BITS'(CAL_CYCLES))         return BASELINE | CAL_BIT;
         if (cal_count == COUNT_BITS'(CAL_CYCLES))        return BASELINE;
-        return BASELINE_END;
+        if (cal_count == COUNT_BITS'(CAL_CYCLES + 1))    return BASELINE_END;
+        return CLEAR;
       end
       default:   return CLEAR;
     endcase

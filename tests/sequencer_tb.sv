@@ -23,6 +23,7 @@ module sequencer_tb;
   localparam int LATENCY = 8;
   localparam int CLEAR_EDGE = 3;
   localparam int CLEAR_EDGES = 3;
+  localparam int RECOVERY_EDGES = 10;
   localparam int EDGE_LIMIT = 12000 + RANDOM_EDGES + 14 * CAL_CYCLES;
 
   typedef enum {RUN, PARK, CALIBRATE} reference_state_t;
@@ -132,7 +133,6 @@ module sequencer_tb;
   endtask
 
   task automatic enter_clear_after_calibration();
-    clear_since_edge = edge_count;
     if (park_sure()) begin
       state = PARK;
       park_entry_edge = edge_count;
@@ -219,6 +219,8 @@ module sequencer_tb;
       expected[WIN] = 1'b0;
     end else if (cal_count == CAL_CYCLES + 2) begin
       expected[RST] = 1'b1;
+      clear_since_edge = edge_count;
+    end else if (cal_count == CAL_CYCLES + 2 + RECOVERY_EDGES) begin
       enter_clear_after_calibration();
     end
     expect_word($sformatf("calibration cycle %0d", cal_count));
@@ -394,7 +396,7 @@ module sequencer_tb;
     go_to(8);
     #4;
     pulse_cal(25);
-    follow(20 + CAL_CYCLES + 2 + 2 * 20);
+    follow(20 + CAL_CYCLES + 2 + RECOVERY_EDGES + 2 * 20);
     expect_calibrations(calibrations_before + 1, "mid-frame request");
     expect_state(RUN, "not running after calibration");
 
@@ -406,7 +408,7 @@ module sequencer_tb;
     follow(10 + CAL_CYCLES / 2);
     #3;
     pulse_cal(25);
-    follow(CAL_CYCLES + 40 + CAL_CYCLES + 2 + 20);
+    follow(CAL_CYCLES + 40 + CAL_CYCLES + 2 + RECOVERY_EDGES + 20);
     expect_calibrations(calibrations_before + 2, "request during calibration");
 
     // Calibration while parked, and a request held high
@@ -416,7 +418,7 @@ module sequencer_tb;
     expect_state(PARK, "did not park before calibration");
     #6;
     pulse_cal(25);
-    follow(LATENCY + CAL_CYCLES + 2 + 30);
+    follow(LATENCY + CAL_CYCLES + 2 + RECOVERY_EDGES + 30);
     expect_state(PARK, "did not park again after calibration");
     #2;
     cal_req = 1'b1;
@@ -435,7 +437,7 @@ module sequencer_tb;
     pulse_cal(25);
     follow(20 + CAL_CYCLES / 2);
     set_mode(2'b00);
-    follow(CAL_CYCLES / 2 + 30);
+    follow(CAL_CYCLES / 2 + RECOVERY_EDGES + 30);
     expect_state(PARK, "did not park after calibration");
     set_mode(2'b01);
     follow(LATENCY + CLEAR_EDGES + 20);

@@ -118,6 +118,8 @@ SLIPS = {
     "sample_one_cycle_late": ("if (frame_cycle >= 5'd3)  return CLEAR;",
                               "if (frame_cycle >= 5'd4)  return CLEAR;\n    if (frame_cycle == 5'd3)  return SAMPLED;"),
     "calibration_one_cycle_short": ("if (cal_count < COUNT_BITS'(CAL_CYCLES))", "if (cal_count < COUNT_BITS'(CAL_CYCLES - 1))"),
+    "no_recovery_after_calibration": ("RECOVERY_CYCLES = 10;", "RECOVERY_CYCLES = 0;"),
+    "recovery_one_cycle_short": ("RECOVERY_CYCLES = 10;", "RECOVERY_CYCLES = 9;"),
     "park_mid_frame": ("else if (!run_mode) state_next = PARK;\n        end",
                        "else if (!run_mode) state_next = PARK;\n        end else if (!run_mode) state_next = PARK;"),
     "phase_without_reset": ("      phase   <= '0;\n    end else", "    end else"),
@@ -181,7 +183,8 @@ def test_smoke_calibration(smoke):
     assert near(smoke["cal_lead_ns"], CYCLE_NS, 0.1)
     assert near(smoke["cal_window_ns"], cal_cycles * CYCLE_NS, 0.1)
     assert near(smoke["cal_tail_ns"], CYCLE_NS, 0.1)
-    assert near(smoke["resume_ns"], 4 * CYCLE_NS, 0.1)
+    # one cycle with the input dumped, then the clear after calibration, 13 cycles
+    assert near(smoke["resume_ns"], 14 * CYCLE_NS, 0.1)
 
 
 def test_smoke_without_build_fails(tmp_path):
