@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor-level build. Each reviewer worked concrete
-cases through the plan by hand and reported only faults that could be shown. The table keeps each case that held,
-what was done about it, and the bench or run that shows it. Rows 1 to 11 come from the first review, rows 12 to 14
-from the second, and rows 15 to 28 from a review of the first complete transistor-level channel and its drawn core. Where a row says a bench covers it, that bench is run by ``signoff run signoff/rangeflip.toml`` in
-CI at every corner unless the row says otherwise.
+The plan was reviewed twice before and during the first transistor-level build. Each reviewer worked concrete cases
+through the plan by hand and reported only faults that could be shown. The table keeps each case that held, what
+was done about it, and the bench or run that shows it. Rows 1 to 11 come from the first review, rows 12 to 14 from
+the second, rows 15 to 28 from a review of the first complete transistor-level channel and its drawn core, and row
+29 from a later run of that channel. Where a row says a bench covers it, that bench is run by ``signoff run
+signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +220,9 @@ CI at every corner unless the row says otherwise.
      - ``fault_layout`` patches a copy of the OTA's script so that the input pair's end dummies lose the strap
        that shorts them.
      - ``signoff run signoff/ota.toml`` applies the patch, rebuilds the layout and expects lvs to fail.
+   * - 29
+     - A 100 nA step in the first frame after calibration read -19 mV at ss_cold, since out was still returning
+       from its calibration level when S_rst opened.
+     - blocking
+     - The clear after calibration lasts 13 cycles, not 3.
+     - ``first_frame`` at every corner.

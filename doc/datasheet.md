@@ -39,11 +39,14 @@ shows out, the hold and the phases for one frame with a 100 nA step; it is drawn
 
 ![one frame](frame.png)
 
-Calibration is requested on `cal_req` and served at the next clear. cal selects all four slices and closes the
-cal switch with S_in, S1 and S2 for 400 cycles, then falls one cycle before the input is dumped again. Mode 00
-parks the channel in the clear at the next frame boundary, which is where it must be before the clock stops. The
-sequencer's idle output word is the clear (rst, p1 and p2 leave it active-low), so a sequencer in reset or not yet
-clocked also leaves the channel parked.
+Calibration is requested on `cal_req` and served at the next clear. cal selects all four slices and closes the cal
+switch with S_in, S1 and S2 for 400 cycles, then falls one cycle before the input is dumped again. The clear that
+follows lasts 13 cycles rather than a frame's 3, because calibration leaves out where the inverting stage needs it
+to hold vtrim, about 0.6 V below vref at ss_cold, and the OTA needs that time under S_rst to bring it back. Frames
+then resume at edge 6, and the first one is an ordinary frame of the train. Mode 00 parks the channel in the clear
+at the next frame boundary, which is where it must be before the clock stops. The sequencer's idle output word is
+the clear (rst, p1 and p2 leave it active-low), so a sequencer in reset or not yet clocked also leaves the channel
+parked.
 
 ## Ports
 

@@ -152,3 +152,15 @@ With the 6 pF OTA load, settle_with_residual read 1000 mV at ff_hot in the resid
 changes that do not shrink. The four held values moved by +1, -1 and -3 uV between points 2 ns apart, which are
 the clock's edges every 5 ns coupling into the hold, not settling. A change under 5 uV that reverses now counts as
 it is, while a slow tail of that size keeps its sign and is still judged; pytest cases cover both.
+
+## First frame after calibration
+A 100 nA step in the first frame after the sequencer's 400-cycle calibration read -19.15 mV at ss_cold against 2.0
+to 3.0 mV (first_frame bench, extracted OTA and flip network). Calibration leaves out where the inverting stage
+needs it to hold vtrim, 0.48 V at ss_cold, about 0.57 V below vref. After cal fell the sequencer gave one
+integrating cycle, one dump cycle and then the frame's 30 ns clear. S_rst shorted C_f and the OTA pulled out back
+up on its 6 pF, but out was still 23 mV below vref and rising by 6 mV/ns when S_rst opened, so C_f began the
+baseline with a charge that the signal window does not cancel. Every frame bench dropped the frames straight after
+calibration, so none of them saw it. The clear after calibration now lasts 13 cycles. In copies of the deck on a
+51-cycle build at ss_cold, 3, 5, 10 and 20 added cycles left out 56, 36, 20 and 9 uV from its level in later
+frames at the end of that clear, and the step read 2.08 to 2.10 mV in each. We took 10 cycles for margin, and
+first_frame reads 2.084 mV at ss_cold with the 400-cycle build (signoff sim).
