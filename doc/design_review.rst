@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before and during the first transistor-level build. Each reviewer worked concrete cases
 through the plan by hand and reported only faults that could be shown. The table keeps each case that held, what
 was done about it, and the bench or run that shows it. Rows 1 to 11 come from the first review, rows 12 to 14 from
-the second, rows 15 to 28 from a review of the first complete transistor-level channel and its drawn core, and row
-29 from a later run of that channel. Where a row says a bench covers it, that bench is run by ``signoff run
+the second, rows 15 to 28 from a review of the first complete transistor-level channel and its drawn core, and rows
+29 and 30 from later runs of that channel. Where a row says a bench covers it, that bench is run by ``signoff run
 signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
 
 .. list-table::
@@ -226,3 +226,9 @@ signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
      - blocking
      - The clear after calibration lasts 13 cycles, not 3.
      - ``first_frame`` at every corner.
+   * - 30
+     - The datasheet left the ADC's sample time open, and from edge 6 the next baseline's ramp couples into the
+       hold, missing residual_shift at ff_hot.
+     - degrades residual_shift
+     - The ADC samples between edges 2 and 6.
+     - ``residual`` reads the hold just after edge 2.

@@ -28,7 +28,7 @@ cascode, pedestal and inverting stage from their schematics.
 |---|---|---|---|
 | 100 nA step output, tt, 50 uA | 2.0 to 3.0 mV | 2.35 mV | met |
 | 100 nA step output, every corner, 5 and 50 uA | 2.0 to 3.0 mV | 2.07 to 2.71 mV | met |
-| zero-signal shift, residual -3 to +3 uA | 1.5 mV | 0.33 to 0.80 mV | met |
+| zero-signal shift, residual -3 to +3 uA, hold sampled before edge 6 | 1.5 mV | 0.33 to 0.80 mV | met |
 | step change, 0.5 to 5 pF stray | 5% | 0.04 to 0.38% | met |
 | input noise, 5 pF, 50 uA (estimate from .noise) | 15 nA | 10.5 to 12.6 nA | met |
 | zero-signal sigma, 30 fixed seeds, tt | 2 mV | 1.30 mV | met |

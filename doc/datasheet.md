@@ -31,6 +31,9 @@ extracted layouts (Magic, capacitance only), and the cascode, pedestal and inver
 | 13 | S4 and S_smp close | plate A to out under S_rst; the previous sample leaves the hold |
 | 16 | S_rst opens, then S_in takes the input, then S3 closes | signal window, 40 ns, plate B to the summing node |
 
+The ADC samples the hold between edge 2 and edge 6. From edge 6 the next baseline's ramp on out couples into the
+hold, and a later sample misses the zero-signal shift's 1.5 mV limit at ff_hot.
+
 The sequencer makes each edge on the 100 MHz clock; the orderings within an edge ("then") are delays in the
 flip network's transistor-level drivers; on the extracted flip network the smallest of them is 333 ps at tt and
 160 ps at ff_hot (the row driver_order). The `frame` figure
