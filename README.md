@@ -28,8 +28,9 @@ cascode, pedestal and inverting stage from their schematics.
 |---|---|---|---|
 | 100 nA step output, tt, 50 uA | 2.0 to 3.0 mV | 2.35 mV | met |
 | 100 nA step output, every corner, 5 and 50 uA | 2.0 to 3.0 mV | 2.07 to 2.71 mV | met |
-| zero-signal shift, residual -3 to +3 uA, hold sampled before edge 6 | 1.5 mV | 0.33 to 0.80 mV | met |
-| step change, 0.5 to 5 pF stray | 5% | 0.04 to 0.38% | met |
+| zero-signal shift, residual -3 to +3 uA, hold sampled before edge 6 | 1.5 mV | 0.26 to 1.18 mV | met |
+| step change, 0.5 to 5 pF stray | 5% | 0.00 to 0.43% | met |
+| 100 nA step in the first frame after calibration, every corner, 50 uA | 2.0 to 3.0 mV | 2.07 to 2.72 mV | met |
 | input noise, 5 pF, 50 uA (estimate from .noise) | 15 nA | 10.5 to 12.6 nA | met |
 | zero-signal sigma, 30 fixed seeds, tt | 2 mV | 1.30 mV | met |
 | residual after 4 us calibration and 600 us hold | 1 uA | 0.01 to 0.19 uA | met |
@@ -42,10 +43,10 @@ cascode, pedestal and inverting stage from their schematics.
 | model agreement, INL, sequencer flow | | not built | open |
 
 Of the project's own rows, each guarding a case from the design review, all are met but one: the 20 uA frame at
-gain 1 is compressed by 2.84% at ff_cold and 1.66% at ff_hot on the extracted core, against 1%, and stands in
+gain 1 is compressed by 3.06% at ff_cold and 1.88% at ff_hot on the extracted core, against 1%, and stands in
 `signoff/pending`. Noise is an estimate from .noise weighted by the trapezoid plus closed-form sampled kT/C terms,
 since ngspice has no periodic noise analysis. What is not met or not built yet is listed in `signoff/pending`, and
-`doc/datasheet.md` gives the details. The run took 3751 s on 8 cores, over CI's 30-minute aim, mostly in the
+`doc/datasheet.md` gives the details. The run took 3420 s on 8 cores, over CI's 30-minute aim, mostly in the
 step, startup and history benches on the extracted core.
 
 ## Sign-off

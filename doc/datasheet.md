@@ -35,8 +35,8 @@ The ADC samples the hold between edge 2 and edge 6. From edge 6 the next baselin
 hold, and a later sample misses the zero-signal shift's 1.5 mV limit at ff_hot.
 
 The sequencer makes each edge on the 100 MHz clock; the orderings within an edge ("then") are delays in the
-flip network's transistor-level drivers; on the extracted flip network the smallest of them is 333 ps at tt and
-160 ps at ff_hot (the row driver_order). The `frame` figure
+flip network's transistor-level drivers; on the extracted flip network the smallest of them is 334 ps at tt and
+161 ps at ff_hot (the row driver_order). The `frame` figure
 shows out, the hold and the phases for one frame with a 100 nA step; it is drawn by `make typ` with
 `rangeflip/plot_frame.py` from a typical-corner run of the schematics.
 
@@ -78,21 +78,22 @@ step in the same frame.
 |---|---|---|---|---|---|---|
 | step output, 50 uA (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
 | step output, 5 uA (mV) | 2.35 | 2.08 | 2.09 | 2.71 | 2.70 | 2.0 to 3.0 |
-| zero-signal shift, -3 to +3 uA (mV) | 0.39 | 0.69 | 0.53 | 0.33 | 0.80 | 1.5 |
-| step change, 0.5 to 5 pF (%) | 0.04 | 0.38 | 0.14 | 0.07 | 0.07 | 5 |
+| zero-signal shift, -3 to +3 uA (mV) | 0.44 | 0.75 | 0.56 | 0.26 | 1.18 | 1.5 |
+| step change, 0.5 to 5 pF (%) | 0.00 | 0.43 | 0.10 | 0.11 | 0.07 | 5 |
 | input noise, estimate (nA) | 11.6 | 10.6 | 12.6 | 10.5 | 12.6 | 15 |
 | residual after hold, 50 uA (uA) | 0.17 | 0.13 | 0.18 | 0.12 | 0.19 | 1 |
 | residual after hold, 5 uA (uA) | 0.04 | 0.03 | 0.03 | 0.03 | 0.01 | 1 |
 | OTA phase margin, smallest (deg) | 65.1 | 65.7 | 66.5 | 63.6 | 62.7 | 60 |
 | calibration loop margin, 50 / 5 uA (deg) | 61 / 85 | 78 / 85 | 74 / 84 | 62 / 85 | 57 / 85 | 45 |
 | degeneration drop, 46.8 uA (V) | 0.41 | 0.45 | 0.48 | 0.34 | 0.37 | 0.5 |
-| window lengths, baseline and signal (ns) | 40.05 to 40.08 | 40.07 to 40.10 | 40.05 to 40.07 | 40.05 to 40.07 | 40.05 to 40.07 | 39.8 to 40.2 |
+| window lengths, baseline and signal (ns) | 40.07 to 40.09 | 40.07 to 40.10 | 40.07 to 40.09 | 40.04 to 40.07 | 40.02 to 40.07 | 39.8 to 40.2 |
 | settling left at the sample, worst (mV) | 0.016 | 0.004 | 0.015 | 0.004 | 0.009 | 0.1 |
-| smallest driver ordering (ps) | 333 | 821 | 627 | 174 | 160 | 100 |
-| 20 uA frame, error against linear (%) | 0.19 | 0.03 | 0.77 | 2.84 | 1.66 | 1 |
-| memory of a 20 uA frame (mV) | 0.022 | 0.060 | 0.007 | 0.078 | 0.027 | 0.1 |
-| step after start-up (mV) | 2.35 | 2.09 | 2.08 | 2.70 | 2.70 | 2.0 to 3.0 |
-| pad drift after start-up calibration (mV) | 0.13 | 0.34 | 0.53 | 0.01 | 0.41 | 1 |
+| smallest driver ordering (ps) | 334 | 820 | 626 | 174 | 161 | 100 |
+| 20 uA frame, error against linear (%) | 0.28 | 0.02 | 0.80 | 3.06 | 1.88 | 1 |
+| memory of a 20 uA frame (mV) | 0.022 | 0.062 | 0.007 | 0.079 | 0.026 | 0.1 |
+| step in the first frame after calibration (mV) | 2.35 | 2.08 | 2.07 | 2.72 | 2.67 | 2.0 to 3.0 |
+| step after start-up (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
+| pad drift after start-up calibration (mV) | 0.11 | 0.32 | 0.51 | 0.00 | 0.40 | 1 |
 | cascode boost / servo margin (deg) | 61 / 90 | 59 / 89 | 62 / 90 | 61 / 90 | 65 / 90 | 45 |
 | dump buffer margin (deg) | 71 | 74 | 75 | 67 | 69 | 45 |
 
@@ -101,7 +102,9 @@ the zero-signal output has a sigma of 1.30 mV over 30 fixed mismatch seeds (limi
 C_f's MIM corner: the high capacitor corner at ss takes it down and the low one at ff takes it up. The 20 uA frame
 is compressed by more than 1% at the fast corners on the extracted core, which the schematics did not show; that
 row stands in `signoff/pending`. A second C_add across C_add moves the zero-signal output 1.10 times as far as a
-stray of C_add's own size planted on plate B (plate_stray bench, tt), the other way.
+stray of C_add's own size planted on plate B (plate_stray bench, tt), the other way. The zero-signal shift is read
+in frame 3 after the short calibration, and at ff_hot it still moves from frame to frame. The residual deck at
+ff_hot, run on to frame 7 with the extracted core, read 1.01, 1.18, 0.90, 0.93, 0.87 and 1.02 mV in frames 2 to 7.
 
 ## Start-up and large frames
 
@@ -117,7 +120,7 @@ against a twin channel that sees only quiet frames, and holds the 20 uA frame to
 and the 100 nA step in the next frame to within 0.1 mV of the twin's. On the schematics the 20 uA frame stays
 within 1% at every corner, and in runs of the history bench alone with a 25 uA frame (`rangeflip/sim.py` on the
 schematics) the error was 0.33% at tt, 0.77% at ss_cold and 0.17% at ss_hot, but 1.46% at ff_cold and 2.20% at
-ff_hot. On the extracted core the 20 uA frame is compressed by 2.84% at ff_cold and 1.66% at ff_hot. So the largest
+ff_hot. On the extracted core the 20 uA frame is compressed by 3.06% at ff_cold and 1.88% at ff_hot. So the largest
 step that stays within 1% of linear at every corner lies between 20 and 25 uA on the schematics, and below 20 uA
 at the fast corners on the extracted core, where no search was run.
 
@@ -208,7 +211,7 @@ Both pictures are drawn by `make layout-pictures` from the GDS that `make layout
 - The step output sits 3 to 4% above the specification's 2.0 mV floor at the slow corners on the extracted core,
   because Magic's extraction adds about 4.4% to C_f between the plates of each unit and the wiring on the summing
   node takes a little more.
-- The 20 uA frame is compressed by 2.84% at ff_cold and 1.66% at ff_hot on the extracted core, against the
+- The 20 uA frame is compressed by 3.06% at ff_cold and 1.88% at ff_hot on the extracted core, against the
   project's own 1% row, and the cause is not traced.
 - The cascode adds much more noise at a 5 uA pedestal than at 50 uA. No row checks it, since input_noise is
   specified at 50 uA.
