@@ -162,6 +162,6 @@ up on its 6 pF, but out was still 23 mV below vref and rising by 6 mV/ns when S_
 baseline with a charge that the signal window does not cancel. Every frame bench dropped the frames straight after
 calibration, so none of them saw it. The clear after calibration now lasts 13 cycles. In copies of the deck on a
 51-cycle build at ss_cold, 3, 5, 10 and 20 added cycles left out 56, 36, 20 and 9 uV from its level in later
-frames at the end of that clear, and the step read 2.08 to 2.10 mV in each. We took 10 cycles for margin, and
-first_frame reads 2.084 mV at ss_cold with the 400-cycle build (signoff sim), and 2.07 to 2.72 mV at the five
+frames at the end of that clear, and the step read 2.08 to 2.10 mV in each. We took 10 cycles for margin.
+first_frame reads 2.084 mV at ss_cold with the 400-cycle build (signoff sim) and 2.07 to 2.72 mV at the five
 corners in the CI run.
