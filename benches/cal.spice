@@ -8,7 +8,7 @@ rangeflip cal: calibration of the whole channel from power-up, vg starting at 0 
 .param vdd=1.8 iped=50u cstray=5p
 .param isteady={iped}
 
-* cal_req rises in frame 1 and is served at frame 2's clear, 275 ns; frames resume near 4.4 us
+* cal_req rises in frame 1 and is served at frame 2's clear, 275 ns; frames resume near 4.5 us
 .param vgset=0 t_calreq=150n
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
 

@@ -10,10 +10,10 @@
 .param isteady={iped}
 
 * cal_req rises in frame 1 and is served at frame 2's clear, 275 ns. Mode 00,
-* given during calibration, parks the sequencer in the clear that follows it
-* from 4.3 us, and the clock stops at 4.4 us, after 440 cycles. The hold runs to
-* 605 us at a 0.5 us maximum step.
-.param t_calreq=150n t_park=1u clock_cycles=440
+* given during calibration, parks the sequencer in the clear as the clear after
+* calibration ends, near 4.5 us, and the clock stops at 4.6 us, after 460
+* cycles. The hold runs to 605 us at a 0.5 us maximum step.
+.param t_calreq=150n t_park=1u clock_cycles=460
 
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
 

@@ -16,23 +16,23 @@ rangeflip history: memory of a 20 uA frame, against a twin channel that saw a qu
 * nothing, and in frame 3 both take 100 nA. Whatever the twin's frame 3 does
 * not share is memory of the large frame, and drift cancels.
 * Each signal starts at its frame's flattop and ends as the next frame begins.
-isignal sensor_supply pad pwl(0 0 965.5n 0 966.5n {ilarge} 1065.5n {ilarge} 1066.5n 0
-+ 1165.5n 0 1166.5n {istep})
+isignal sensor_supply pad pwl(0 0 1065.5n 0 1066.5n {ilarge} 1165.5n {ilarge} 1166.5n 0
++ 1265.5n 0 1266.5n {istep})
 
 .include $ROOT/benches/twin.inc
 isteady_twin sensor_twin pad_twin {isteady}
-isignal_twin sensor_twin pad_twin pwl(0 0 1165.5n 0 1166.5n {istep})
+isignal_twin sensor_twin pad_twin pwl(0 0 1265.5n 0 1266.5n {istep})
 
 .control
 set num_threads=1
 save v(hold) v(hold_twin)
-tran 0.1n 1292n
+tran 0.1n 1392n
 
-* frame 2 held from 1085 ns, frame 3 from 1285 ns
-meas tran large find v(hold) at=1091n
-meas tran quiet find v(hold_twin) at=1091n
-meas tran after_large find v(hold) at=1291n
-meas tran after_quiet find v(hold_twin) at=1291n
+* frame 2 held from 1185 ns, frame 3 from 1385 ns
+meas tran large find v(hold) at=1191n
+meas tran quiet find v(hold_twin) at=1191n
+meas tran after_large find v(hold) at=1391n
+meas tran after_quiet find v(hold_twin) at=1391n
 let step_quiet_mv = (quiet - after_quiet)*1000
 let step_after_large_mv = (quiet - after_large)*1000
 let large_mv = (quiet - large)*1000

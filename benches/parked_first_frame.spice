@@ -12,20 +12,20 @@ rangeflip parked_first_frame: a 100 nA step in the first frame after a calibrati
 * park, with the hold wherever its switch's leakage leaves it. cal_req is high
 * through reset, so the sequencer calibrates before any frame: cal rises at
 * 65 ns and falls at 4065 ns, and the first frame after the clear that follows
-* has its edge 0 at 4155 ns. That frame takes the step at the start of its
+* has its edge 0 at 4255 ns. That frame takes the step at the start of its
 * flattop. The step stays on, so frame 3 gives the zero level.
 .param t_calreq=1n
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=300p
-istep sensor_supply pad pwl(0 0 4255.5n 0 4256.5n {istep})
+istep sensor_supply pad pwl(0 0 4355.5n 0 4356.5n {istep})
 
 .control
 set num_threads=1
 save v(hold)
-tran 0.1n 4782n 0 1n
+tran 0.1n 4882n 0 1n
 
-* frame 1 held from 4375 ns, frame 3 from 4775 ns
-meas tran hold_first find v(hold) at=4381n
-meas tran hold_zero find v(hold) at=4781n
+* frame 1 held from 4475 ns, frame 3 from 4875 ns
+meas tran hold_first find v(hold) at=4481n
+meas tran hold_zero find v(hold) at=4881n
 let step_mv = (hold_zero - hold_first)*1000
 echo "step_mv = $&step_mv"
 .endc

@@ -51,12 +51,12 @@ xcadd xdoubled.xch.xflip.ca xdoubled.xch.xflip.cb sky130_fd_pr__cap_mim_m3_1 W=2
 .control
 set num_threads=1
 save v(hold) v(hold_planted) v(hold_doubled)
-tran 0.1n 1292n
+tran 0.1n 1392n
 
-* frame 3 held from 1285 ns; the residual lifts each output by the plate charge
-meas tran hold_built find v(hold) at=1291n
-meas tran hold_planted find v(hold_planted) at=1291n
-meas tran hold_doubled find v(hold_doubled) at=1291n
+* frame 3 held from 1385 ns; the residual lifts each output by the plate charge
+meas tran hold_built find v(hold) at=1391n
+meas tran hold_planted find v(hold_planted) at=1391n
+meas tran hold_doubled find v(hold_doubled) at=1391n
 let planted_mv = (hold_planted - hold_built)*1000
 let doubled_mv = (hold_doubled - hold_built)*1000
 let cancel_ratio = -doubled_mv/planted_mv

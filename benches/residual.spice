@@ -26,21 +26,21 @@ ioffset_twin sensor_twin pad_twin 3u
 set num_threads=1
 save v(vdd_src) v(hold) v(out) v(xdut.sum) v(hold_twin) v(out_twin) v(xtwin.sum)
 + i(vsensor) i(vpedgnd) i(vsensor_twin) i(vpedgnd_twin)
-tran 0.1n 1292n
+tran 0.1n 1392n
 
-* frame 3 held from 1285 ns; the change is signed for sizing C_add
-meas tran hold_low find v(hold) at=1291n
-meas tran hold_high find v(hold_twin) at=1291n
+* frame 3 held from 1385 ns; the change is signed for sizing C_add
+meas tran hold_low find v(hold) at=1391n
+meas tran hold_high find v(hold_twin) at=1391n
 let change_mv = (hold_high - hold_low)*1000
 let shift_mv = abs(change_mv)
 echo "change_mv = $&change_mv"
 echo "shift_mv = $&shift_mv"
 
 * residuals as run: each sensor's current less its pedestal's
-meas tran sensor_low find i(vsensor) at=1260n
-meas tran pedestal_low find i(vpedgnd) at=1260n
-meas tran sensor_high find i(vsensor_twin) at=1260n
-meas tran pedestal_high find i(vpedgnd_twin) at=1260n
+meas tran sensor_low find i(vsensor) at=1360n
+meas tran pedestal_low find i(vpedgnd) at=1360n
+meas tran sensor_high find i(vsensor_twin) at=1360n
+meas tran pedestal_high find i(vpedgnd_twin) at=1360n
 let residual_low_ua = (-sensor_low - pedestal_low)*1e6
 let residual_high_ua = (-sensor_high - pedestal_high)*1e6
 echo "residual_low_ua = $&residual_low_ua"

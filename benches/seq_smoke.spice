@@ -42,7 +42,7 @@ xload_cal cal 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1
 .control
 set num_threads=1
 save v(vdd) v(clk) v(rst_n) v(cal_req) v(win) v(rst_b) v(p1_b) v(p2_b) v(p3) v(p4) v(smp) v(cal)
-tran 1n 1.2u
+tran 1n 1.4u
 
 * Raw edge times
 meas tran supply find v(vdd) at=1n
@@ -68,6 +68,8 @@ meas tran t_cal_end when v(cal)=$&half fall=1
 meas tran t_cal_window when v(win)=$&half rise=1 td=$&t_cal
 meas tran t_cal_window_end when v(win)=$&half fall=1 td=$&t_cal
 meas tran t_resume when v(win)=$&half rise=1 td=$&t_cal_window_end
+meas tran t_track when v(smp)=$&half rise=1 td=$&t_cal_window_end
+meas tran t_track_end when v(smp)=$&half fall=1 td=$&t_cal_window_end
 
 * Start of the clear, all outputs low, before the first frame
 let not_clear = (v(win) gt low_level) or (v(rst_b) gt low_level) or (v(p1_b) gt low_level) or (v(p2_b) gt low_level)
@@ -93,6 +95,8 @@ let cal_lead_ns = (t_cal_window - t_cal) * 1e9
 let cal_window_ns = (t_cal_window_end - t_cal_window) * 1e9
 let cal_tail_ns = (t_cal_window_end - t_cal_end) * 1e9
 let resume_ns = (t_resume - t_cal_window_end) * 1e9
+let track_lead_ns = (t_track - t_cal_window_end) * 1e9
+let track_ns = (t_track_end - t_track) * 1e9
 echo "first_clear_ns = $&first_clear_ns"
 echo "first_baseline_ns = $&first_baseline_ns"
 echo "clock_to_phase_ns = $&clock_to_phase_ns"
@@ -111,6 +115,8 @@ echo "cal_lead_ns = $&cal_lead_ns"
 echo "cal_window_ns = $&cal_window_ns"
 echo "cal_tail_ns = $&cal_tail_ns"
 echo "resume_ns = $&resume_ns"
+echo "track_lead_ns = $&track_lead_ns"
+echo "track_ns = $&track_ns"
 .endc
 
 .end

@@ -9,22 +9,22 @@
 * which are the clock's edges every 5 ns coupling into the hold, while a slow
 * tail of that size keeps its sign and is still judged. The including deck
 * names the voltage across C_f as plate and the hold as held.
-meas tran cut2_a find plate at=979n
-meas tran cut2_b find plate at=981n
-meas tran cut2_c find plate at=983n
-meas tran cut2_d find plate at=985n
-meas tran smp2_a find held at=1079n
-meas tran smp2_b find held at=1081n
-meas tran smp2_c find held at=1083n
-meas tran smp2_d find held at=1085n
-meas tran cut3_a find plate at=1179n
-meas tran cut3_b find plate at=1181n
-meas tran cut3_c find plate at=1183n
-meas tran cut3_d find plate at=1185n
-meas tran smp3_a find held at=1279n
-meas tran smp3_b find held at=1281n
-meas tran smp3_c find held at=1283n
-meas tran smp3_d find held at=1285n
+meas tran cut2_a find plate at=1079n
+meas tran cut2_b find plate at=1081n
+meas tran cut2_c find plate at=1083n
+meas tran cut2_d find plate at=1085n
+meas tran smp2_a find held at=1179n
+meas tran smp2_b find held at=1181n
+meas tran smp2_c find held at=1183n
+meas tran smp2_d find held at=1185n
+meas tran cut3_a find plate at=1279n
+meas tran cut3_b find plate at=1281n
+meas tran cut3_c find plate at=1283n
+meas tran cut3_d find plate at=1285n
+meas tran smp3_a find held at=1379n
+meas tran smp3_b find held at=1381n
+meas tran smp3_c find held at=1383n
+meas tran smp3_d find held at=1385n
 let steps = vector(12)
 let steps[0] = cut2_b - cut2_a
 let steps[1] = cut2_c - cut2_b

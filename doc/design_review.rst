@@ -5,7 +5,7 @@ The plan was reviewed twice before and during the first transistor-level build. 
 through the plan by hand and reported only faults that could be shown. The table keeps each case that held, what
 was done about it, and the bench or run that shows it. Rows 1 to 11 come from the first review, rows 12 to 14 from
 the second, rows 15 to 28 from a review of the first complete transistor-level channel and its drawn core, and rows
-29 and 30 from later runs of that channel. Where a row says a bench covers it, that bench is run by ``signoff run
+29 to 31 from later runs of that channel. Where a row says a bench covers it, that bench is run by ``signoff run
 signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
 
 .. list-table::
@@ -106,7 +106,7 @@ signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
      - After a 20 uA frame the hold sits 0.5 V below vref; if S_smp closes as the signal window opens, that charge
        reaches the summing node and disturbs a following 100 nA frame by more than its signal.
      - could pass falsely
-     - S_smp closes at edge 12, while S_rst holds out at vref, so the old sample is gone before edge 16.
+     - S_smp closes at edge 13, while S_rst holds out at vref, so the old sample is gone before edge 16.
      - ``history``: a 100 nA frame after a 20 uA frame, held to the step output's 2.0 to 3.0 mV by a row of the
        project's own at tt.
    * - 14
@@ -224,7 +224,7 @@ signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
      - A 100 nA step in the first frame after calibration read -19 mV at ss_cold, since out was still returning
        from its calibration level when S_rst opened.
      - blocking
-     - The clear after calibration lasts 13 cycles, not 3.
+     - The clear after calibration lasts 23 cycles, not 3.
      - ``first_frame`` at every corner.
    * - 30
      - The datasheet left the ADC's sample time open, and from edge 6 the next baseline's ramp couples into the
@@ -232,3 +232,9 @@ signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
      - degrades residual_shift
      - The ADC samples between edges 2 and 6.
      - ``residual`` reads the hold just after edge 2.
+   * - 31
+     - Parked at 5 uA, a step in the first frame after calibration read 1.95 mV at ss_hot: the parked
+       hold reached out at edge 13.
+     - misses step_output
+     - S_smp follows out in the clear after calibration.
+     - ``parked_first_frame``, every corner.

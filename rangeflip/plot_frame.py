@@ -25,7 +25,7 @@ def plot(path, png):
 
     time, traces = read(path)
     # the last frame from its edge 0 and the sample after it; the calibration before it is left out
-    keep = time >= time[-1] - 217e-9
+    keep = time >= time[-1] - 227e-9
     time, traces = time[keep], {name: trace[keep] for name, trace in traces.items()}
     ns = (time - time[0]) * 1e9
     figure, (analog, phases) = plt.subplots(2, 1, sharex=True, figsize=(8, 6), height_ratios=(3, 2))

@@ -4,7 +4,7 @@
 // 20 cycles of a 200 ns frame, and mode changes and calibration requests are
 // taken only where a frame enters its clear, which keeps frames whole.
 // Calibration holds the loop closed for CAL_CYCLES cycles, then a long clear
-// brings the output back to vref before frames resume.
+// brings the output and the hold back to vref before frames resume.
 // The phase words are built active high and leave the module with rst, p1 and
 // p2 inverted (rst_b, p1_b, p2_b), so the all-zero word of reset, of a parked
 // sequencer or of an unclocked co-simulation is the channel's clear.
@@ -35,6 +35,7 @@ module sequencer #(
   localparam logic [7:0] BASELINE     = 8'((1 << WIN) | (1 << P1) | (1 << P2));
   localparam logic [7:0] BASELINE_END = 8'((1 << P1) | (1 << P2));
   localparam logic [7:0] CUT          = 8'(1 << RST);
+  localparam logic [7:0] RECOVER      = 8'((1 << RST) | (1 << P1) | (1 << P2) | (1 << SMP));
   localparam logic [7:0] FLIP         = 8'((1 << RST) | (1 << P4) | (1 << SMP));
   localparam logic [7:0] SIGNAL       = 8'((1 << WIN) | (1 << P3) | (1 << P4) | (1 << SMP));
   localparam logic [7:0] CAL_BIT      = 8'(1 << CAL);
@@ -47,9 +48,13 @@ module sequencer #(
 
   // Calibration leaves out wherever the inverting stage needs it, about 0.6 V
   // below vref at ss_cold, and the OTA needs about 60 ns under S_rst to bring
-  // it back. The clear after calibration is 10 cycles longer than a frame's,
-  // or the first frame starts with that charge on C_f.
-  localparam int RECOVERY_CYCLES = 10;
+  // it back; the pad and the OTA's gain-boost node need about 100 ns more. The
+  // clear after calibration is 20 cycles longer than a frame's, or the first
+  // frame starts with that charge on C_f and those nodes still moving. S_smp is
+  // closed in it up to the frame's own clear, so the hold leaves whatever level
+  // it kept through a park and the calibration and follows out to vref. Edge 13
+  // of the first frame then finds the hold near out, as in later frames.
+  localparam int RECOVERY_CYCLES = 20;
   localparam int CAL_END = CAL_CYCLES + RECOVERY_CYCLES + 2;
   localparam int COUNT_BITS = $clog2(CAL_END + 1);
 
@@ -183,7 +188,7 @@ module sequencer #(
         if (cal_count < COUNT_BITS'(CAL_CYCLES))         return BASELINE | CAL_BIT;
         if (cal_count == COUNT_BITS'(CAL_CYCLES))        return BASELINE;
         if (cal_count == COUNT_BITS'(CAL_CYCLES + 1))    return BASELINE_END;
-        return CLEAR;
+        return RECOVER;
       end
       default:   return CLEAR;
     endcase

@@ -23,7 +23,7 @@ module sequencer_tb;
   localparam int LATENCY = 8;
   localparam int CLEAR_EDGE = 3;
   localparam int CLEAR_EDGES = 3;
-  localparam int RECOVERY_EDGES = 10;
+  localparam int RECOVERY_EDGES = 20;
   localparam int EDGE_LIMIT = 12000 + RANDOM_EDGES + 14 * CAL_CYCLES;
 
   typedef enum {RUN, PARK, CALIBRATE} reference_state_t;
@@ -133,6 +133,7 @@ module sequencer_tb;
   endtask
 
   task automatic enter_clear_after_calibration();
+    expected[SMP] = 1'b0;
     if (park_sure()) begin
       state = PARK;
       park_entry_edge = edge_count;
@@ -218,7 +219,9 @@ module sequencer_tb;
     end else if (cal_count == CAL_CYCLES + 1) begin
       expected[WIN] = 1'b0;
     end else if (cal_count == CAL_CYCLES + 2) begin
+      // the clear after calibration, with the hold following out
       expected[RST] = 1'b1;
+      expected[SMP] = 1'b1;
       clear_since_edge = edge_count;
     end else if (cal_count == CAL_CYCLES + 2 + RECOVERY_EDGES) begin
       enter_clear_after_calibration();

@@ -18,6 +18,7 @@ SMOKE_FIGURES = (
     "first_clear_ns", "first_baseline_ns", "clock_to_phase_ns", "win_rise_ps", "edge_skew_ps",
     "baseline_ns", "flattop_ns", "signal_ns", "frame_ns", "sample_start_ns", "sample_ns",
     "cal_offset_ns", "cal_wait_ns", "cal_ns", "cal_lead_ns", "cal_window_ns", "cal_tail_ns", "resume_ns",
+    "track_lead_ns", "track_ns",
 )
 # ngspice carries on after these, with the logic's outputs stuck at zero
 COSIM_TROUBLE = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator|Icarus shim failed", re.I)
@@ -118,8 +119,11 @@ SLIPS = {
     "sample_one_cycle_late": ("if (frame_cycle >= 5'd3)  return CLEAR;",
                               "if (frame_cycle >= 5'd4)  return CLEAR;\n    if (frame_cycle == 5'd3)  return SAMPLED;"),
     "calibration_one_cycle_short": ("if (cal_count < COUNT_BITS'(CAL_CYCLES))", "if (cal_count < COUNT_BITS'(CAL_CYCLES - 1))"),
-    "no_recovery_after_calibration": ("RECOVERY_CYCLES = 10;", "RECOVERY_CYCLES = 0;"),
-    "recovery_one_cycle_short": ("RECOVERY_CYCLES = 10;", "RECOVERY_CYCLES = 9;"),
+    "no_recovery_after_calibration": ("RECOVERY_CYCLES = 20;", "RECOVERY_CYCLES = 0;"),
+    "recovery_one_cycle_short": ("RECOVERY_CYCLES = 20;", "RECOVERY_CYCLES = 19;"),
+    "hold_open_after_calibration": ("        return RECOVER;", "        return CLEAR;"),
+    "hold_closed_into_frames": ("localparam logic [7:0] CLEAR        = 8'((1 << RST) | (1 << P1) | (1 << P2));",
+                                "localparam logic [7:0] CLEAR        = 8'((1 << RST) | (1 << P1) | (1 << P2) | (1 << SMP));"),
     "park_mid_frame": ("else if (!run_mode) state_next = PARK;\n        end",
                        "else if (!run_mode) state_next = PARK;\n        end else if (!run_mode) state_next = PARK;"),
     "phase_without_reset": ("      phase   <= '0;\n    end else", "    end else"),
@@ -183,8 +187,11 @@ def test_smoke_calibration(smoke):
     assert near(smoke["cal_lead_ns"], CYCLE_NS, 0.1)
     assert near(smoke["cal_window_ns"], cal_cycles * CYCLE_NS, 0.1)
     assert near(smoke["cal_tail_ns"], CYCLE_NS, 0.1)
-    # one cycle with the input dumped, then the clear after calibration, 13 cycles
-    assert near(smoke["resume_ns"], 14 * CYCLE_NS, 0.1)
+    # one cycle with the input dumped, then the clear after calibration, 23 cycles
+    assert near(smoke["resume_ns"], 24 * CYCLE_NS, 0.1)
+    # S_smp closes as that clear begins and opens where the frame's own clear begins
+    assert near(smoke["track_lead_ns"], CYCLE_NS, 0.1)
+    assert near(smoke["track_ns"], 20 * CYCLE_NS, 0.1)
 
 
 def test_smoke_without_build_fails(tmp_path):

@@ -31,6 +31,7 @@ cascode, pedestal and inverting stage from their schematics.
 | zero-signal shift, residual -3 to +3 uA, hold sampled before edge 6 | 1.5 mV | 0.26 to 1.18 mV | met |
 | step change, 0.5 to 5 pF stray | 5% | 0.00 to 0.43% | met |
 | 100 nA step in the first frame after calibration, every corner, 50 uA | 2.0 to 3.0 mV | 2.07 to 2.72 mV | met |
+| 100 nA step in the first frame after calibration from a park, every corner, 5 uA | 2.0 to 3.0 mV | 2.08 to 2.70 mV | met |
 | input noise, 5 pF, 50 uA (estimate from .noise) | 15 nA | 10.5 to 12.6 nA | met |
 | zero-signal sigma, 30 fixed seeds, tt | 2 mV | 1.30 mV | met |
 | residual after 4 us calibration and 600 us hold | 1 uA | 0.01 to 0.19 uA | met |

@@ -37,16 +37,20 @@ hold, and a later sample misses the zero-signal shift's 1.5 mV limit at ff_hot.
 The sequencer makes each edge on the 100 MHz clock; the orderings within an edge ("then") are delays in the
 flip network's transistor-level drivers; on the extracted flip network the smallest of them is 334 ps at tt and
 161 ps at ff_hot (the row driver_order). The `frame` figure
-shows out, the hold and the phases for one frame with a 100 nA step; it is drawn by `make typ` with
+shows out, the hold and the phases for the first frame after the frame benches' short calibration, with a 100 nA
+step; S_smp opens there at edge 3, where the clear after calibration ends. It is drawn by `make typ` with
 `rangeflip/plot_frame.py` from a typical-corner run of the schematics.
 
 ![one frame](frame.png)
 
 Calibration is requested on `cal_req` and served at the next clear. cal selects all four slices and closes the cal
 switch with S_in, S1 and S2 for 400 cycles, then falls one cycle before the input is dumped again. The clear that
-follows lasts 13 cycles rather than a frame's 3, because calibration leaves out where the inverting stage needs it
-to hold vtrim, about 0.6 V below vref at ss_cold, and the OTA needs that time under S_rst to bring it back. Frames
-then resume at edge 6, and the first one is an ordinary frame of the train. Mode 00 parks the channel in the clear
+follows lasts 23 cycles rather than a frame's 3. Calibration leaves out where the inverting stage needs it to hold
+vtrim, about 0.6 V below vref at ss_cold, and the OTA needs about 60 ns under S_rst to bring it back; the pad and
+the OTA's gain-boost node settle for about 100 ns more. S_smp is closed for the first 20 cycles of that clear, so
+the hold follows out to vref and drops whatever level it kept through a park and the calibration. Until the first
+frame's sample the hold therefore reads near vref, not a frame. Frames then resume at edge 6, and the first one is
+an ordinary frame of the train. Mode 00 parks the channel in the clear
 at the next frame boundary, which is where it must be before the clock stops. The sequencer's idle output word is
 the clear (rst, p1 and p2 leave it active-low), so a sequencer in reset or not yet clocked also leaves the channel
 parked.
@@ -92,6 +96,7 @@ step in the same frame.
 | 20 uA frame, error against linear (%) | 0.28 | 0.02 | 0.80 | 3.06 | 1.88 | 1 |
 | memory of a 20 uA frame (mV) | 0.022 | 0.062 | 0.007 | 0.079 | 0.026 | 0.1 |
 | step in the first frame after calibration (mV) | 2.35 | 2.08 | 2.07 | 2.72 | 2.67 | 2.0 to 3.0 |
+| step in the first frame after calibration from a park, 5 uA (mV) | 2.36 | 2.08 | 2.08 | 2.70 | 2.69 | 2.0 to 3.0 |
 | step after start-up (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
 | pad drift after start-up calibration (mV) | 0.11 | 0.32 | 0.51 | 0.00 | 0.40 | 1 |
 | cascode boost / servo margin (deg) | 61 / 90 | 59 / 89 | 62 / 90 | 61 / 90 | 65 / 90 | 45 |

@@ -160,8 +160,24 @@ needs it to hold vtrim, 0.48 V at ss_cold, about 0.57 V below vref. After cal fe
 integrating cycle, one dump cycle and then the frame's 30 ns clear. S_rst shorted C_f and the OTA pulled out back
 up on its 6 pF, but out was still 23 mV below vref and rising by 6 mV/ns when S_rst opened, so C_f began the
 baseline with a charge that the signal window does not cancel. Every frame bench dropped the frames straight after
-calibration, so none of them saw it. The clear after calibration now lasts 13 cycles. In copies of the deck on a
+calibration, so none of them saw it. The clear after calibration was made 13 cycles long (23 since the next
+entry). In copies of the deck on a
 51-cycle build at ss_cold, 3, 5, 10 and 20 added cycles left out 56, 36, 20 and 9 uV from its level in later
 frames at the end of that clear, and the step read 2.08 to 2.10 mV in each. We took 10 cycles for margin.
 first_frame reads 2.084 mV at ss_cold with the 400-cycle build (signoff sim) and 2.07 to 2.72 mV at the five
 corners in the CI run.
+
+## Hold left over a park and calibration
+After a park at a 5 uA pedestal, a 100 nA step in the first frame after calibration read 1.954 mV at ss_hot against
+2.0 to 3.0 mV (parked_first_frame bench, extracted OTA and flip network, signoff sim); later frames read 2.08 mV.
+S_smp stayed open through the park, the calibration and the clear after it, so the hold kept its parked level,
+0.27 V at ss_hot. At edge 13 of the first frame S_smp put that 1 pF on out under S_rst, and the OTA had three
+cycles to pull it up by about 0.8 V. In copies of the deck at ss_hot with no step, the first frame's zero level
+sat 0.15 mV above the third's. With S_smp closed in the 13-cycle clear after calibration that fell to 0.05 mV,
+and the step read 2.04 mV. What was left came from the pad, 0.035 mV above its later level at the first baseline
+and still falling, and from the OTA's gain-boost node, 3 to 4 mV off through that baseline, both still settling
+from calibration. Ten more cycles of clear left 0.036 mV, and the step read 2.07 mV at ss_hot and 2.36, 2.08,
+2.70 and 2.69 mV at tt, ss_cold, ff_cold and ff_hot, within 0.02 mV of later frames at each. The first_frame and
+startup benches calibrate with the hold at a sample already, and the frame benches drop the first frames after
+calibration, so none of them saw it. The clear after calibration now lasts 23 cycles, with S_smp closed for the
+first 20. parked_first_frame reads 2.075 mV at ss_hot (signoff sim).
