@@ -44,7 +44,7 @@ let held = v(hold)
 .include $ROOT/benches/settle.inc
 
 * windows and orderings in frame 3
-let edge0 = 1065e-9
+let edge0 = 1165e-9
 let gate_in = v(xdut.xflip.sin_n)
 let gate_dump = v(xdut.xflip.sd)
 let gate_rst = v(xdut.xflip.rst_n)
