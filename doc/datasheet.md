@@ -13,7 +13,12 @@ that trims the pedestal's gate voltage vg until the residual is zero. vg is then
 600 us train, and the inverting stage holds its own input, so the open cal switch sees almost no voltage.
 
 Unless a paragraph names another run, every figure here comes from `signoff run signoff/rangeflip.toml` in the
-run of `.ci/run` on a clean clone of this version. There the OTA and the flip network are simulated from their
+run of `.ci/run` on a clean clone of the version that brought the 23-cycle clear after calibration. Three groups
+come from other runs. That run read the window lengths and driver orderings in the wrong frame (its step bench
+still began frame 3 at the old time, now mended), so those two rows come from `signoff sim` of the step bench
+after the mend, at the corners that finished. The startup decks and the plate_stray deck ran past their 30-minute
+time-out in that run (they now have 60), so the start-up rows and the C_add figure come from the CI run of the
+version before, with the 13-cycle clear. There the OTA and the flip network are simulated from their
 extracted layouts (Magic, capacitance only), and the cascode, pedestal and inverting stage from their schematics
 (xschem netlists with junction areas and estimated loads on the wires between blocks). Noise is an estimate from
 .noise, weighted by the trapezoid, plus closed-form sampled terms.
@@ -80,10 +85,10 @@ step in the same frame.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| step output, 50 uA (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
-| step output, 5 uA (mV) | 2.35 | 2.08 | 2.09 | 2.71 | 2.70 | 2.0 to 3.0 |
-| zero-signal shift, -3 to +3 uA (mV) | 0.44 | 0.75 | 0.56 | 0.26 | 1.18 | 1.5 |
-| step change, 0.5 to 5 pF (%) | 0.00 | 0.43 | 0.10 | 0.11 | 0.07 | 5 |
+| step output, 50 uA (mV) | 2.35 | 2.09 | 2.08 | 2.71 | 2.69 | 2.0 to 3.0 |
+| step output, 5 uA (mV) | 2.35 | 2.08 | 2.09 | 2.70 | 2.70 | 2.0 to 3.0 |
+| zero-signal shift, -3 to +3 uA (mV) | 0.58 | 0.70 | 0.59 | 0.01 | 0.89 | 1.5 |
+| step change, 0.5 to 5 pF (%) | 0.04 | 0.48 | 0.14 | 0.18 | 0.04 | 5 |
 | input noise, estimate (nA) | 11.6 | 10.6 | 12.6 | 10.5 | 12.6 | 15 |
 | residual after hold, 50 uA (uA) | 0.17 | 0.13 | 0.18 | 0.12 | 0.19 | 1 |
 | residual after hold, 5 uA (uA) | 0.04 | 0.03 | 0.03 | 0.03 | 0.01 | 1 |
@@ -91,11 +96,11 @@ step in the same frame.
 | calibration loop margin, 50 / 5 uA (deg) | 61 / 85 | 78 / 85 | 74 / 84 | 62 / 85 | 57 / 85 | 45 |
 | degeneration drop, 46.8 uA (V) | 0.41 | 0.45 | 0.48 | 0.34 | 0.37 | 0.5 |
 | window lengths, baseline and signal (ns) | 40.07 to 40.09 | 40.07 to 40.10 | 40.07 to 40.09 | 40.04 to 40.07 | 40.02 to 40.07 | 39.8 to 40.2 |
-| settling left at the sample, worst (mV) | 0.016 | 0.004 | 0.015 | 0.004 | 0.009 | 0.1 |
+| settling left at the sample, worst (mV) | 0.016 | 0.001 | 0.015 | 0.004 | 0.009 | 0.1 |
 | smallest driver ordering (ps) | 334 | 820 | 626 | 174 | 161 | 100 |
-| 20 uA frame, error against linear (%) | 0.28 | 0.02 | 0.80 | 3.06 | 1.88 | 1 |
-| memory of a 20 uA frame (mV) | 0.022 | 0.062 | 0.007 | 0.079 | 0.026 | 0.1 |
-| step in the first frame after calibration (mV) | 2.35 | 2.08 | 2.07 | 2.72 | 2.67 | 2.0 to 3.0 |
+| 20 uA frame, error against linear (%) | 0.26 | 0.32 | 1.04 | 3.14 | 1.60 | 1 |
+| memory of a 20 uA frame (mV) | 0.023 | 0.063 | 0.007 | 0.080 | 0.026 | 0.1 |
+| step in the first frame after calibration (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.67 | 2.0 to 3.0 |
 | step in the first frame after calibration from a park, 5 uA (mV) | 2.36 | 2.08 | 2.08 | 2.70 | 2.69 | 2.0 to 3.0 |
 | step after start-up (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
 | pad drift after start-up calibration (mV) | 0.11 | 0.32 | 0.51 | 0.00 | 0.40 | 1 |
@@ -105,11 +110,13 @@ step in the same frame.
 At tt the channel draws 0.93 mW from its supply, the sensor and pedestal currents excluded (limit 1.1 mW), and
 the zero-signal output has a sigma of 1.30 mV over 30 fixed mismatch seeds (limit 2 mV). The step output follows
 C_f's MIM corner: the high capacitor corner at ss takes it down and the low one at ff takes it up. The 20 uA frame
-is compressed by more than 1% at the fast corners on the extracted core, which the schematics did not show; that
-row stands in `signoff/pending`. A second C_add across C_add moves the zero-signal output 1.10 times as far as a
+is compressed by more than 1% at the fast corners and at ss_hot on the extracted core, which the schematics did not
+show; that row stands in `signoff/pending`. At ss_hot it read 0.80% with the 13-cycle clear after calibration and
+1.04% with the 23-cycle one; the cause of that change was not traced. A second C_add across C_add moves the zero-signal output 1.10 times as far as a
 stray of C_add's own size planted on plate B (plate_stray bench, tt), the other way. The zero-signal shift is read
 in frame 3 after the short calibration, and at ff_hot it still moves from frame to frame. The residual deck at
-ff_hot, run on to frame 7 with the extracted core, read 1.01, 1.18, 0.90, 0.93, 0.87 and 1.02 mV in frames 2 to 7.
+ff_hot, run on to frame 7 with the extracted core and the 13-cycle clear after calibration, read 1.01, 1.18, 0.90,
+0.93, 0.87 and 1.02 mV in frames 2 to 7.
 
 ## Start-up and large frames
 

@@ -180,4 +180,17 @@ from calibration. Ten more cycles of clear left 0.036 mV, and the step read 2.07
 2.70 and 2.69 mV at tt, ss_cold, ff_cold and ff_hot, within 0.02 mV of later frames at each. The first_frame and
 startup benches calibrate with the hold at a sample already, and the frame benches drop the first frames after
 calibration, so none of them saw it. The clear after calibration now lasts 23 cycles, with S_smp closed for the
-first 20. parked_first_frame reads 2.075 mV at ss_hot (signoff sim).
+first 20. parked_first_frame reads 2.075 mV at ss_hot (signoff sim) and 2.08 to 2.70 mV at the five corners in
+the CI run of that version. In the same run the 20 uA frame's error at ss_hot rose from 0.80% to 1.04%; its cause
+was not traced.
+
+## Frame start left behind in the step bench
+When the clear after calibration grew to 23 cycles, every frame time in the step bench moved by 100 ns but edge0,
+the start of frame 3 for the window and ordering measurements, was written as 1065e-9 and escaped the search for
+times in ns. The CI run read driver_order as -99.5 ns, orderings taken across the wrong edges. edge0 is now
+1165e-9.
+
+## Decks past the time-out
+In the CI run of the 23-cycle clear, on the extracted core, the startup decks and the plate_stray deck ran past
+signoff's default 30-minute time-out and gave no value, and the step, residual, stray and history decks took 20 to
+23 minutes each; the whole run took 8511 s. These six benches now have 60 minutes.
