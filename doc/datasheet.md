@@ -14,13 +14,13 @@ that trims the pedestal's gate voltage vg until the residual is zero. vg is then
 
 Unless a paragraph names another run, every figure here comes from `signoff run signoff/rangeflip.toml` in the
 run of `.ci/run` on a clean clone of the version that brought the 23-cycle clear after calibration. Three groups
-come from other runs. That run read the window lengths and driver orderings in the wrong frame (its step bench
-still began frame 3 at the old time, now mended), so those two rows come from `signoff sim` of the step bench
-after the mend, at the corners that finished. The startup decks and the plate_stray deck ran past their 30-minute
-time-out in that run (they now have 60), so the start-up rows and the C_add figure come from the CI run of the
-version before, with the 13-cycle clear. There the OTA and the flip network are simulated from their
-extracted layouts (Magic, capacitance only), and the cascode, pedestal and inverting stage from their schematics
-(xschem netlists with junction areas and estimated loads on the wires between blocks). Noise is an estimate from
+come from the CI run of the version before, with the 13-cycle clear. That run of the 23-cycle clear read the
+window lengths and driver orderings in the wrong frame (its step bench still began frame 3 at the old time, now
+mended), so those two rows are the earlier run's. Its startup decks and plate_stray deck ran past their 30-minute
+time-out (they now have 60), so the start-up rows and the C_add figure are the earlier run's too. In both runs
+the OTA and the flip network are simulated from their extracted layouts (Magic, capacitance only), and the
+cascode, pedestal and inverting stage from their schematics (xschem netlists with junction areas and estimated
+loads on the wires between blocks). Noise is an estimate from
 .noise, weighted by the trapezoid, plus closed-form sampled terms.
 
 ## Frame
