@@ -20,7 +20,8 @@ Between bunch trains the same OTA trims a pedestal current source that sinks the
 ## Results
 
 Figures from the run of `.ci/run` on a clean clone of the version that brought the 23-cycle clear after
-calibration (`signoff run` on each configuration), worst case over the five corners of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C)
+calibration (`signoff run` on each configuration), worst case over the five corners of the specification (tt;
+ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C)
 unless the row says otherwise. The OTA and the flip network are simulated from their extracted layouts, and the
 cascode, pedestal and inverting stage from their schematics.
 
@@ -48,7 +49,8 @@ fault since mended), and the startup and plate_stray decks ran past their 30-min
 startup_residual, startup_pad_settled and cadd_cancellation gave no value; those benches now have 60 minutes. A
 whole CI run of the version with both mends has not been made. Of the project's own rows that gave a value, each
 guarding a case from the design review, all are met but one: the 20 uA frame at gain 1 is compressed by 3.14% at
-ff_cold, 1.60% at ff_hot and 1.04% at ss_hot on the extracted core, against 1%, and stands in `signoff/pending`. Noise is an estimate from .noise weighted by the trapezoid plus closed-form sampled kT/C terms,
+ff_cold, 1.60% at ff_hot and 1.04% at ss_hot on the extracted core, against 1%, and stands in `signoff/pending`.
+Noise is an estimate from .noise weighted by the trapezoid plus closed-form sampled kT/C terms,
 since ngspice has no periodic noise analysis. What is not met or not built yet is listed in `signoff/pending`, and
 `doc/datasheet.md` gives the details. The run took 8511 s on 8 cores, far over CI's 30-minute aim, mostly in the
 step, residual, stray, history and calhold benches on the extracted core.
