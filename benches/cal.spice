@@ -15,7 +15,7 @@ rangeflip cal: calibration of the whole channel from power-up, vg starting at 0 
 .control
 set num_threads=1
 save v(out) v(cal) v(xdut.xpedestal.vg) i(vsensor) i(vpedgnd)
-tran 0.1n 4.8u
+tran 0.1n 4.8u 0 1n
 meas tran cal_end when v(cal)=0.5 fall=1
 let cal_us = cal_end*1e6
 echo "cal_us = $&cal_us"

@@ -26,7 +26,7 @@ isignal_twin sensor_twin pad_twin pwl(0 0 1265.5n 0 1266.5n {istep})
 .control
 set num_threads=1
 save v(hold) v(hold_twin)
-tran 0.1n 1392n
+tran 0.1n 1392n 0 1n
 
 * frame 2 held from 1185 ns, frame 3 from 1385 ns
 meas tran large find v(hold) at=1191n

@@ -13,7 +13,7 @@ rangeflip offset: zero-signal output after one clear and one frame, with mismatc
 .control
 set num_threads=1
 save v(vdd_src) v(hold)
-tran 0.1n 276n
+tran 0.1n 276n 0 1n
 meas tran supply_v find v(vdd_src) at=1n
 meas tran held find v(hold) at=275n
 let zero_mv = (held - 0.65*supply_v)*1000

@@ -51,7 +51,7 @@ xcadd xdoubled.xch.xflip.ca xdoubled.xch.xflip.cb sky130_fd_pr__cap_mim_m3_1 W=2
 .control
 set num_threads=1
 save v(hold) v(hold_planted) v(hold_doubled)
-tran 0.1n 1392n
+tran 0.1n 1392n 0 1n
 
 * frame 3 held from 1385 ns; the residual lifts each output by the plate charge
 meas tran hold_built find v(hold) at=1391n

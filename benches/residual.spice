@@ -26,7 +26,7 @@ ioffset_twin sensor_twin pad_twin 3u
 set num_threads=1
 save v(vdd_src) v(hold) v(out) v(xdut.sum) v(hold_twin) v(out_twin) v(xtwin.sum)
 + i(vsensor) i(vpedgnd) i(vsensor_twin) i(vpedgnd_twin)
-tran 0.1n 1392n
+tran 0.1n 1392n 0 1n
 
 * frame 3 held from 1385 ns; the change is signed for sizing C_add
 meas tran hold_low find v(hold) at=1391n

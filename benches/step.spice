@@ -24,7 +24,7 @@ set num_threads=1
 save v(vdd_src) v(hold) v(hold_twin) v(out) v(pad) v(xdut.sum) i(vsupply) i(vsensor) i(vpedgnd)
 + v(xdut.xflip.sin_n) v(xdut.xflip.sd) v(xdut.xflip.rst_n) v(xdut.xflip.dsn)
 + v(xdut.xflip.a1n0) v(xdut.xflip.a2n0) v(xdut.xflip.a3n0)
-tran 0.1n 1392n
+tran 0.1n 1392n 0 1n
 meas tran supply_v find v(vdd_src) at=1n
 let half = supply_v/2
 

@@ -28,7 +28,7 @@ xadc_load_wide hold_wide 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 .control
 set num_threads=1
 save v(hold) v(hold_wide)
-tran 0.1n 1392n
+tran 0.1n 1392n 0 1n
 meas tran plain_narrow find v(hold) at=1191n
 meas tran step_narrow find v(hold) at=1391n
 meas tran plain_wide find v(hold_wide) at=1191n

@@ -16,7 +16,7 @@ istep sensor_supply pad pwl(0 0 865.5n 0 866.5n {istep})
 .control
 set num_threads=1
 save v(out) v(hold) v(xdut.sum) v(pad) v(win) v(rst_b) v(p1_b) v(p2_b) v(p3) v(p4) v(smp)
-tran 0.1n 992n
+tran 0.1n 992n 0 1n
 meas tran held find v(hold) at=991n
 echo "hold_v = $&held"
 wrdata frame.dat v(out) v(hold) v(xdut.sum) v(pad) v(win) v(rst_b) v(p1_b) v(p2_b) v(p3) v(p4) v(smp)
