@@ -5,10 +5,12 @@
 * request, no parking
 .param clock_cycles=0 t_clock=5n t_release=20n t_calreq=1 t_park=1
 
-* 100 MHz clock, 100 ps edges, 50 Ohm driver and pad load
+* 100 MHz clock, 100 ps edges and a 50 Ohm driver. Its load is the next stage,
+* the sequencer's input bridge. A 50 fF pad capacitor here once moved the
+* clock's crossing by 2.5 ps but made ngspice resolve its 2.5 ps time constant
+* at every corner of the pulse, half of all time points in the frame decks.
 vclock clock_src 0 pulse(0 {vdd} {t_clock} 100p 100p 4.9n 10n {clock_cycles})
 rclock clock_src clk 50
-xclock_pad clk 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * control inputs through 1 kOhm drivers; mode 01 runs 5 MHz frames
 vreset reset_src 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})
