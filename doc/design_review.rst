@@ -5,7 +5,7 @@ The plan was reviewed twice before and during the first transistor-level build. 
 through the plan by hand and reported only faults that could be shown. The table keeps each case that held, what
 was done about it, and the bench or run that shows it. Rows 1 to 11 come from the first review, rows 12 to 14 from
 the second, rows 15 to 28 from a review of the first complete transistor-level channel and its drawn core, and rows
-29 to 31 from later runs of that channel. Where a row says a bench covers it, that bench is run by ``signoff run
+29 to 32 from later runs of that channel. Where a row says a bench covers it, that bench is run by ``signoff run
 signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
 
 .. list-table::
@@ -238,3 +238,10 @@ signoff/rangeflip.toml`` in CI at every corner unless the row says otherwise.
      - misses step_output
      - S_smp follows out in the clear after calibration.
      - ``parked_first_frame``, every corner.
+   * - 32
+     - A whole CI run took 8511 s against the 7200 s it may take. Half the frame decks' time points sat on the
+       corners of the clock pulse, where a 50 fF pad capacitor gave the clock a 2.5 ps time constant.
+     - threatens CI time
+     - The clock's load is the sequencer's input alone; the frame benches use KLU and a 1 ns largest step.
+     - The CI run of that version: 2901 s; the step figures within 0.01 mV of the run before, the zero-signal
+       shift within 0.17 mV.

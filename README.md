@@ -19,22 +19,22 @@ Between bunch trains the same OTA trims a pedestal current source that sinks the
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of the version that brought the 23-cycle clear after
-calibration (`signoff run` on each configuration), worst case over the five corners of the specification (tt;
-ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C)
-unless the row says otherwise. The OTA and the flip network are simulated from their extracted layouts, and the
-cascode, pedestal and inverting stage from their schematics.
+Figures from the run of `.ci/run` on a clean clone of the version that brought KLU, a 1 ns largest step and a clock
+with no pad capacitor to the frame benches (`signoff run` on each configuration), worst case over the five corners
+of the specification (tt; ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 and 85 C) unless the row says otherwise.
+The OTA and the flip network are simulated from their extracted layouts, and the cascode, pedestal and inverting
+stage from their schematics.
 
 | row | limit | result | status |
 |---|---|---|---|
 | 100 nA step output, tt, 50 uA | 2.0 to 3.0 mV | 2.35 mV | met |
-| 100 nA step output, every corner, 5 and 50 uA | 2.0 to 3.0 mV | 2.08 to 2.71 mV | met |
-| zero-signal shift, residual -3 to +3 uA, hold sampled before edge 6 | 1.5 mV | 0.01 to 0.89 mV | met |
-| step change, 0.5 to 5 pF stray | 5% | 0.04 to 0.48% | met |
+| 100 nA step output, every corner, 5 and 50 uA | 2.0 to 3.0 mV | 2.07 to 2.71 mV | met |
+| zero-signal shift, residual -3 to +3 uA, hold sampled before edge 6 | 1.5 mV | 0.03 to 0.86 mV | met |
+| step change, 0.5 to 5 pF stray | 5% | 0.07 to 0.43% | met |
 | 100 nA step in the first frame after calibration, every corner, 50 uA | 2.0 to 3.0 mV | 2.07 to 2.71 mV | met |
-| 100 nA step in the first frame after calibration from a park, every corner, 5 uA | 2.0 to 3.0 mV | 2.08 to 2.70 mV | met |
+| 100 nA step in the first frame after calibration from a park, every corner, 5 uA | 2.0 to 3.0 mV | 2.08 to 2.71 mV | met |
 | input noise, 5 pF, 50 uA (estimate from .noise) | 15 nA | 10.5 to 12.6 nA | met |
-| zero-signal sigma, 30 fixed seeds, tt | 2 mV | 1.30 mV | met |
+| zero-signal sigma, 30 fixed seeds, tt | 2 mV | 1.40 mV | met |
 | residual after 4 us calibration and 600 us hold | 1 uA | 0.01 to 0.19 uA | met |
 | power at tt, sensor and pedestal excluded | 1.1 mW | 0.93 mW | met |
 | OTA phase margin, clear and flattop | 60 deg | 62.7 deg | met |
@@ -44,16 +44,12 @@ cascode, pedestal and inverting stage from their schematics.
 | flip network alone, smallest driver ordering on its extracted netlist | 100 ps | 159 ps | met, DRC and LVS clean |
 | model agreement, INL, sequencer flow | | not built | open |
 
-That run failed. Its step bench read the driver orderings in the wrong frame (driver_order -99.5 ns, a bench
-fault since mended), and the startup and plate_stray decks ran past their 30-minute time-out, so startup_step,
-startup_residual, startup_pad_settled and cadd_cancellation gave no value; those benches now have 60 minutes. A
-whole CI run of the version with both mends has not been made. Of the project's own rows that gave a value, each
-guarding a case from the design review, all are met but one: the 20 uA frame at gain 1 is compressed by 3.14% at
-ff_cold, 1.60% at ff_hot and 1.04% at ss_hot on the extracted core, against 1%, and stands in `signoff/pending`.
-Noise is an estimate from .noise weighted by the trapezoid plus closed-form sampled kT/C terms,
+Of the project's own rows, each guarding a case from the design review, all are met but one: the 20 uA frame at
+gain 1 is compressed by 3.31% at ff_cold and 1.87% at ff_hot on the extracted core, against 1%, and stands in
+`signoff/pending`. Noise is an estimate from .noise weighted by the trapezoid plus closed-form sampled kT/C terms,
 since ngspice has no periodic noise analysis. What is not met or not built yet is listed in `signoff/pending`, and
-`doc/datasheet.md` gives the details. The run took 8511 s on 8 cores, far over CI's 30-minute aim, mostly in the
-step, residual, stray, history and calhold benches on the extracted core.
+`doc/datasheet.md` gives the details. The run took 2901 s on 8 cores, over CI's 30-minute aim, mostly in the
+startup, step and calhold benches on the extracted core.
 
 ## Sign-off
 

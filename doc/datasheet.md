@@ -13,15 +13,11 @@ that trims the pedestal's gate voltage vg until the residual is zero. vg is then
 600 us train, and the inverting stage holds its own input, so the open cal switch sees almost no voltage.
 
 Unless a paragraph names another run, every figure here comes from `signoff run signoff/rangeflip.toml` in the
-run of `.ci/run` on a clean clone of the version that brought the 23-cycle clear after calibration. Three groups
-come from the CI run of the version before, with the 13-cycle clear. That run of the 23-cycle clear read the
-window lengths and driver orderings in the wrong frame (its step bench still began frame 3 at the old time, now
-mended), so those two rows are the earlier run's. Its startup decks and plate_stray deck ran past their 30-minute
-time-out (they now have 60), so the start-up rows and the C_add figure are the earlier run's too. In both runs
-the OTA and the flip network are simulated from their extracted layouts (Magic, capacitance only), and the
-cascode, pedestal and inverting stage from their schematics (xschem netlists with junction areas and estimated
-loads on the wires between blocks). Noise is an estimate from
-.noise, weighted by the trapezoid, plus closed-form sampled terms.
+run of `.ci/run` on a clean clone of the version that brought KLU, a 1 ns largest step and a clock with no pad
+capacitor to the frame benches (after the 23-cycle clear after calibration). The OTA and the flip network are
+simulated from their extracted layouts (Magic, capacitance only), and the cascode, pedestal and inverting stage
+from their schematics (xschem netlists with junction areas and estimated loads on the wires between blocks). Noise
+is an estimate from .noise, weighted by the trapezoid, plus closed-form sampled terms.
 
 ## Frame
 
@@ -85,34 +81,37 @@ step in the same frame.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| step output, 50 uA (mV) | 2.35 | 2.09 | 2.08 | 2.71 | 2.69 | 2.0 to 3.0 |
-| step output, 5 uA (mV) | 2.35 | 2.08 | 2.09 | 2.70 | 2.70 | 2.0 to 3.0 |
-| zero-signal shift, -3 to +3 uA (mV) | 0.58 | 0.70 | 0.59 | 0.01 | 0.89 | 1.5 |
-| step change, 0.5 to 5 pF (%) | 0.04 | 0.48 | 0.14 | 0.18 | 0.04 | 5 |
+| step output, 50 uA (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
+| step output, 5 uA (mV) | 2.35 | 2.07 | 2.09 | 2.70 | 2.70 | 2.0 to 3.0 |
+| zero-signal shift, -3 to +3 uA (mV) | 0.55 | 0.86 | 0.63 | 0.03 | 0.81 | 1.5 |
+| step change, 0.5 to 5 pF (%) | 0.08 | 0.43 | 0.14 | 0.15 | 0.07 | 5 |
 | input noise, estimate (nA) | 11.6 | 10.6 | 12.6 | 10.5 | 12.6 | 15 |
 | residual after hold, 50 uA (uA) | 0.17 | 0.13 | 0.18 | 0.12 | 0.19 | 1 |
 | residual after hold, 5 uA (uA) | 0.04 | 0.03 | 0.03 | 0.03 | 0.01 | 1 |
 | OTA phase margin, smallest (deg) | 65.1 | 65.7 | 66.5 | 63.6 | 62.7 | 60 |
 | calibration loop margin, 50 / 5 uA (deg) | 61 / 85 | 78 / 85 | 74 / 84 | 62 / 85 | 57 / 85 | 45 |
 | degeneration drop, 46.8 uA (V) | 0.41 | 0.45 | 0.48 | 0.34 | 0.37 | 0.5 |
-| window lengths, baseline and signal (ns) | 40.07 to 40.09 | 40.07 to 40.10 | 40.07 to 40.09 | 40.04 to 40.07 | 40.02 to 40.07 | 39.8 to 40.2 |
-| settling left at the sample, worst (mV) | 0.016 | 0.001 | 0.015 | 0.004 | 0.009 | 0.1 |
-| smallest driver ordering (ps) | 334 | 820 | 626 | 174 | 161 | 100 |
-| 20 uA frame, error against linear (%) | 0.26 | 0.32 | 1.04 | 3.14 | 1.60 | 1 |
-| memory of a 20 uA frame (mV) | 0.023 | 0.063 | 0.007 | 0.080 | 0.026 | 0.1 |
-| step in the first frame after calibration (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.67 | 2.0 to 3.0 |
-| step in the first frame after calibration from a park, 5 uA (mV) | 2.36 | 2.08 | 2.08 | 2.70 | 2.69 | 2.0 to 3.0 |
-| step after start-up (mV) | 2.35 | 2.09 | 2.07 | 2.71 | 2.69 | 2.0 to 3.0 |
-| pad drift after start-up calibration (mV) | 0.11 | 0.32 | 0.51 | 0.00 | 0.40 | 1 |
+| window lengths, baseline and signal (ns) | 40.03 to 40.06 | 40.06 to 40.09 | 40.04 to 40.07 | 40.03 to 40.06 | 40.02 to 40.05 | 39.8 to 40.2 |
+| settling left at the sample, worst (mV) | 0.016 | 0.004 | 0.017 | 0.002 | 0.009 | 0.1 |
+| smallest driver ordering (ps) | 333 | 820 | 627 | 174 | 160 | 100 |
+| 20 uA frame, error against linear (%) | 0.37 | 0.40 | 0.68 | 3.31 | 1.87 | 1 |
+| memory of a 20 uA frame (mV) | 0.023 | 0.064 | 0.006 | 0.080 | 0.026 | 0.1 |
+| step in the first frame after calibration (mV) | 2.36 | 2.08 | 2.07 | 2.71 | 2.67 | 2.0 to 3.0 |
+| step in the first frame after calibration from a park, 5 uA (mV) | 2.36 | 2.08 | 2.08 | 2.71 | 2.69 | 2.0 to 3.0 |
+| step after start-up (mV) | 2.36 | 2.10 | 2.08 | 2.72 | 2.70 | 2.0 to 3.0 |
+| pad drift after start-up calibration (mV) | 0.10 | 0.29 | 0.48 | 0.01 | 0.38 | 1 |
 | cascode boost / servo margin (deg) | 61 / 90 | 59 / 89 | 62 / 90 | 61 / 90 | 65 / 90 | 45 |
 | dump buffer margin (deg) | 71 | 74 | 75 | 67 | 69 | 45 |
 
 At tt the channel draws 0.93 mW from its supply, the sensor and pedestal currents excluded (limit 1.1 mW), and
-the zero-signal output has a sigma of 1.30 mV over 30 fixed mismatch seeds (limit 2 mV). The step output follows
+the zero-signal output has a sigma of 1.40 mV over 30 fixed mismatch seeds (limit 2 mV). The step output follows
 C_f's MIM corner: the high capacitor corner at ss takes it down and the low one at ff takes it up. The 20 uA frame
-is compressed by more than 1% at the fast corners and at ss_hot on the extracted core, which the schematics did not
-show; that row stands in `signoff/pending`. At ss_hot it read 0.80% with the 13-cycle clear after calibration and
-1.04% with the 23-cycle one; the cause of that change was not traced. A second C_add across C_add moves the zero-signal output 1.10 times as far as a
+is compressed by more than 1% at the fast corners on the extracted core, 3.31% at ff_cold and 1.87% at ff_hot,
+which the schematics did not show; that row stands in `signoff/pending`. The figure divides a 420 to 530 mV output
+by 200 times a 2.1 to 2.7 mV one. Between the two CI runs that changed only the solver, the largest step and the
+clock's pad capacitor, the small step moved by up to 0.01 mV and the figure by up to 0.4% (ff_hot 1.46% and
+1.87%). At ss_hot it read 0.80% with the 13-cycle clear after calibration, 1.04% with the 23-cycle one, and 0.77%
+and 0.68% in those two runs, so its rise to 1.04% lies within that spread. A second C_add across C_add moves the zero-signal output 1.10 times as far as a
 stray of C_add's own size planted on plate B (plate_stray bench, tt), the other way. The zero-signal shift is read
 in frame 3 after the short calibration, and at ff_hot it still moves from frame to frame. The residual deck at
 ff_hot, run on to frame 7 with the extracted core and the 13-cycle clear after calibration, read 1.01, 1.18, 0.90,
@@ -132,7 +131,7 @@ against a twin channel that sees only quiet frames, and holds the 20 uA frame to
 and the 100 nA step in the next frame to within 0.1 mV of the twin's. On the schematics the 20 uA frame stays
 within 1% at every corner, and in runs of the history bench alone with a 25 uA frame (`rangeflip/sim.py` on the
 schematics) the error was 0.33% at tt, 0.77% at ss_cold and 0.17% at ss_hot, but 1.46% at ff_cold and 2.20% at
-ff_hot. On the extracted core the 20 uA frame is compressed by 3.06% at ff_cold and 1.88% at ff_hot. So the largest
+ff_hot. On the extracted core the 20 uA frame is compressed by 3.31% at ff_cold and 1.87% at ff_hot. So the largest
 step that stays within 1% of linear at every corner lies between 20 and 25 uA on the schematics, and below 20 uA
 at the fast corners on the extracted core, where no search was run.
 
@@ -220,10 +219,10 @@ Both pictures are drawn by `make layout-pictures` from the GDS that `make layout
 
 ## Known limits
 
-- The step output sits 3 to 4% above the specification's 2.0 mV floor at the slow corners on the extracted core,
+- The step output sits 3 to 5% above the specification's 2.0 mV floor at the slow corners on the extracted core,
   because Magic's extraction adds about 4.4% to C_f between the plates of each unit and the wiring on the summing
   node takes a little more.
-- The 20 uA frame is compressed by 3.06% at ff_cold and 1.88% at ff_hot on the extracted core, against the
+- The 20 uA frame is compressed by 3.31% at ff_cold and 1.87% at ff_hot on the extracted core, against the
   project's own 1% row, and the cause is not traced.
 - The cascode adds much more noise at a 5 uA pedestal than at 50 uA. No row checks it, since input_noise is
   specified at 50 uA.

@@ -181,8 +181,10 @@ from calibration. Ten more cycles of clear left 0.036 mV, and the step read 2.07
 startup benches calibrate with the hold at a sample already, and the frame benches drop the first frames after
 calibration, so none of them saw it. The clear after calibration now lasts 23 cycles, with S_smp closed for the
 first 20. parked_first_frame reads 2.075 mV at ss_hot (signoff sim) and 2.08 to 2.70 mV at the five corners in
-the CI run of that version. In the same run the 20 uA frame's error at ss_hot rose from 0.80% to 1.04%; its cause
-was not traced.
+the CI run of that version. In the same run the 20 uA frame's error at ss_hot rose from 0.80% to 1.04%. The next
+two CI runs, which changed only the solver, the largest step and the clock's pad capacitor, read 0.77% and 0.68%
+there, and a copy of the history deck at ss_hot with S_smp open through the 23-cycle clear read 0.87% against
+0.77% with the same solver: the rise lies within the figure's spread from run to run, about 0.4%.
 
 ## Frame start left behind in the step bench
 When the clear after calibration grew to 23 cycles, every frame time in the step bench moved by 100 ns but edge0,
@@ -193,4 +195,14 @@ times in ns. The CI run read driver_order as -99.5 ns, orderings taken across th
 ## Decks past the time-out
 In the CI run of the 23-cycle clear, on the extracted core, the startup decks and the plate_stray deck ran past
 signoff's default 30-minute time-out and gave no value, and the step, residual, stray and history decks took 20 to
-23 minutes each; the whole run took 8511 s. These six benches now have 60 minutes.
+23 minutes each; the whole run took 8511 s. These six benches now have 60 minutes. That was still over the 7200 s
+that CI may take. A profile of a calibration deck (ngspice's rusage and its time points) put most of the run into
+device evaluation at time points crowded onto the four corners of each clock pulse, where the 50 fF pad capacitor
+behind the clock's 50 Ohm driver has a 2.5 ps time constant. The clock's load is now the sequencer's input alone,
+and the frame benches use KLU and a 1 ns largest step. With KLU and that step, taking the pad capacitor away took a
+step deck at tt and 5 uA from 14371 to 7570 time points; it read 2.346 mV, against 2.347 mV with none of the three
+changes. The CI run with all three took 2901 s, the startup decks 992 s at most. Against the CI run before it, with
+KLU and the 1 ns step but the pad capacitor still there, the step figures moved by up to 0.01 mV and the
+zero-signal shift by up to 0.17 mV (0.38 to 0.55 mV at tt, all within 1.5 mV). That shift is the difference of
+two channels' outputs after ramps of about 70 mV, so where the time points fall on those ramps likely moves it;
+no run has shown which.
