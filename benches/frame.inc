@@ -2,11 +2,11 @@
 * The deck that includes it sets vdd, iped, cstray and isteady.
 
 * KLU in place of ngspice's default solver, and frame decks step at most 1 ns
-* (tran's fourth field) in place of 0.1 ns. A step deck at tt and 5 uA read
-* 2.349 mV with both against 2.347 mV with neither, and windows, orderings and
-* settling within 0.05 ns, 1 ps and 0.001 mV. With one of the two the run took
-* about 620 s, with both 430 s. The .noise bench, which KLU breaks, does not
-* include this file.
+* (tran's fourth field) in place of 0.1 ns. A copy of the step deck at tt and
+* 5 uA, extracted OTA and flip network, read 2.349 mV with both against 2.347
+* mV with neither, and windows, orderings and settling within 0.05 ns, 1 ps
+* and 0.001 mV. With one of the two the run took about 620 s, with both 430 s.
+* The .noise bench, which KLU breaks, does not include this file.
 .options klu
 
 .include $ROOT/benches/common.inc

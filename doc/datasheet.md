@@ -111,11 +111,12 @@ which the schematics did not show; that row stands in `signoff/pending`. The fig
 by 200 times a 2.1 to 2.7 mV one. Between the two CI runs that changed only the solver, the largest step and the
 clock's pad capacitor, the small step moved by up to 0.01 mV and the figure by up to 0.4% (ff_hot 1.46% and
 1.87%). At ss_hot it read 0.80% with the 13-cycle clear after calibration, 1.04% with the 23-cycle one, and 0.77%
-and 0.68% in those two runs, so its rise to 1.04% lies within that spread. A second C_add across C_add moves the zero-signal output 1.10 times as far as a
-stray of C_add's own size planted on plate B (plate_stray bench, tt), the other way. The zero-signal shift is read
-in frame 3 after the short calibration, and at ff_hot it still moves from frame to frame. The residual deck at
-ff_hot, run on to frame 7 with the extracted core and the 13-cycle clear after calibration, read 1.01, 1.18, 0.90,
-0.93, 0.87 and 1.02 mV in frames 2 to 7.
+and 0.68% in those two runs, so its rise to 1.04% lies within that spread.
+A second C_add across C_add moves the zero-signal output 1.10 times as far as a stray of C_add's own size planted on
+plate B (plate_stray bench, tt), the other way. The zero-signal shift is read in frame 3 after the short
+calibration, and at ff_hot it still moves from frame to frame. The residual deck at ff_hot, run on to frame 7 with
+the extracted core and the 13-cycle clear after calibration, read 1.01, 1.18, 0.90, 0.93, 0.87 and 1.02 mV in frames
+2 to 7.
 
 ## Start-up and large frames
 

@@ -196,13 +196,13 @@ times in ns. The CI run read driver_order as -99.5 ns, orderings taken across th
 In the CI run of the 23-cycle clear, on the extracted core, the startup decks and the plate_stray deck ran past
 signoff's default 30-minute time-out and gave no value, and the step, residual, stray and history decks took 20 to
 23 minutes each; the whole run took 8511 s. These six benches now have 60 minutes. That was still over the 7200 s
-that CI may take. A profile of a calibration deck (ngspice's rusage and its time points) put most of the run into
-device evaluation at time points crowded onto the four corners of each clock pulse, where the 50 fF pad capacitor
-behind the clock's 50 Ohm driver has a 2.5 ps time constant. The clock's load is now the sequencer's input alone,
-and the frame benches use KLU and a 1 ns largest step. With KLU and that step, taking the pad capacitor away took a
-step deck at tt and 5 uA from 14371 to 7570 time points; it read 2.346 mV, against 2.347 mV with none of the three
-changes. The CI run with all three took 2901 s, the startup decks 992 s at most. Against the CI run before it, with
-KLU and the 1 ns step but the pad capacitor still there, the step figures moved by up to 0.01 mV and the
-zero-signal shift by up to 0.17 mV (0.38 to 0.55 mV at tt, all within 1.5 mV). That shift is the difference of
-two channels' outputs after ramps of about 70 mV, so where the time points fall on those ramps likely moves it;
-no run has shown which.
+that CI may take. A profile of a calibration deck (a copy of its signoff sim run with the extracted OTA and flip
+network; ngspice's rusage and its time points) put most of the run into device evaluation at time points crowded
+onto the four corners of each clock pulse, where the 50 fF pad capacitor behind the clock's 50 Ohm driver has a 2.5
+ps time constant. The clock's load is now the sequencer's input alone, and the frame benches use KLU and a 1 ns
+largest step. With KLU and that step, taking the pad capacitor away took a step deck at tt and 5 uA from 14371 to
+7570 time points; it read 2.346 mV, against 2.347 mV with none of the three changes. The CI run with all three took
+2901 s, the startup decks 992 s at most. Against the CI run before it, with KLU and the 1 ns step but the pad
+capacitor still there, the step figures moved by up to 0.01 mV and the zero-signal shift by up to 0.17 mV (0.38 to
+0.55 mV at tt, all within 1.5 mV). That shift is the difference of two channels' outputs after ramps of about 70 mV,
+so where the time points fall on those ramps likely moves it; no run has shown which.
